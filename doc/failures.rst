@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry says what was seen, why, and what changed. Figures are from
+schematic runs of the rectifier bench unless another source is named.
+
+Rectifier bench pulled the rail below VSS
+-----------------------------------------
+
+The first rectifier runs started with VRECT at -1.3 V and the IVC levels at
+-0.76 V, and at slow_cold the rail had only reached 1.05 V after 8 us. The
+bench's 230 uA load was an ideal current sink, so the DC operating point drew
+it out of the discharged rail through the n-well junctions of the PMOS
+devices. The load now sinks its full current only above 0.2 V. With that
+change the rail reaches 1.8 V in about 5.5 us at slow_cold.
+
+A slow_cold run with twice the level refill current (rhigh of 42 um instead
+of 85 um) stalled at 1.51 V and 38.5 % with the old load. Repeated with the
+corrected load, the same cell settles at 1.96 V and 76.6 %, so the stall came
+from the bench and not from the cell.
+
+Buffered non-overlap chains cost too much CPU time
+--------------------------------------------------
+
+The first IVC cells used a NOR pair followed by two and three inverters per
+phase (54 transistors in the rectifier). A 12 us run took 4.5 minutes of CPU,
+well over the 90 s that one bench may take at one corner, because every PSP
+device is evaluated at every time point. The NOR (cell N) and NAND (cell P)
+pairs now drive the switches directly and feed each other back, which keeps
+break-before-make with one gate delay of dead time. The rectifier has 36
+transistors and the bench takes about 80 s of CPU.
+
+Faster gate drive lowered the efficiency
+----------------------------------------
+
+M1 and M2 leave their levels late, so some reverse current flows in the first
+nanoseconds after LA crosses VSS or VRECT. Doubling the logic widths and the
+sense inverters to cut the delay lowered the typical efficiency from 79.1 % to
+between 77.1 % and 71.1 %, because the extra switching charge costs more than
+the reverse current that it saves. The 1 um logic was kept.
