@@ -4,7 +4,7 @@ BUILT := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(BUILT:xschem/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check clean
+.PHONY: all netlists test check clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -15,8 +15,11 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+test:
+	/usr/bin/python3 -m unittest discover -s tests -t .
+
 # sign-off of every configuration, then the open items
-check: netlists
+check: netlists test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,5 +1,5 @@
 Guevolt rectifier efficiency
-.param emf=1.5 iload=230u
+.param emf=1.5 iload=230u tload=0
 .param carrier=13.56meg tstop=12u
 .param window='50/carrier'
 
@@ -29,10 +29,12 @@ xcstore8 vrect 0 cap_cmim w=129.1u l=129.1u
 * load
 * The sink takes its full current only above 0.2 V, so the discharged rail is
 * not pulled below VSS through the n-well junctions before the field is on.
+* A later tload ramps the load in over 100 ns after the rail is up, which
+* characterises the doubler with its IVC cells already running.
 vload vrect nload 0
-bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
+bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)*min(1, max(0, 1+(time-tload)/100n))'
 
-.tran 0.1n {tstop}
+.tran 0.5n {tstop}
 .save v(vrect) v(la) v(lb) i(vpa) i(vpb) i(vdrv) i(vload) v(xdut.vl1) v(xdut.vl2)
 
 * measurements

@@ -38,3 +38,18 @@ nanoseconds after LA crosses VSS or VRECT. Doubling the logic widths and the
 sense inverters to cut the delay lowered the typical efficiency from 79.1 % to
 between 77.1 % and 71.1 %, because the extra switching charge costs more than
 the reverse current that it saves. The 1 um logic was kept.
+
+Doubler stalls in diode mode under full load
+--------------------------------------------
+
+At slow_cold with 1.4 V EMF and 230 uA drawn from field-on, the rail stopped
+at 0.83 V with 38 % efficiency, and at typical the same happened at 1.3 V EMF
+and 300 uA. Below about 1.1 V on VDRV the IVC logic cannot toggle and the
+switches cannot pass the levels, so M1 and M2 stay diodes, and a diode doubler
+with that load never lifts the rail to where the cells wake up. At 1.5 V EMF
+and 230 uA the doubler starts at every corner, but with under 0.1 V of EMF to
+spare at slow_cold. A 1 MOhm rhigh from each level to its gate, meant to give
+a static IVC while the logic sleeps, changed nothing (0.84 V), because SW11
+still holds G1 low while the logic half-toggles. The load must wait for the
+rail, so the regulator is to keep its pass device off until VRECT has passed a
+start threshold well above 1.1 V.
