@@ -1,26 +1,43 @@
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rectifier limiter bias regulator powergood
-BUILT := $(wildcard $(CELLS:%=xschem/%.sch))
-NETLISTS := $(BUILT:xschem/%.sch=build/netlist/%.spice)
+BUILT := $(wildcard $(CELLS:%=cells/%.sch))
+NETLISTS := $(BUILT:cells/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check clean
-all: netlists
+.PHONY: all deps netlist unit run test clean
+all: netlist
 
-netlists: $(NETLISTS)
+# Python packages, taken from the system where it has them
+deps: $(VENV)/done
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS)
 
 # xschem sometimes exits 1 without a netlist when HOME has no .xschem
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-test:
-	/usr/bin/python3 -m unittest discover -s tests -t .
+unit: deps
+	$(VENV)/bin/python -m unittest discover -s tests -t .
 
-# sign-off of every configuration, then the open items
-check: netlists test
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# whole front end from the coil at typical
+run: deps netlist
+	signoff sim signoff/guevolt.toml operation --corner typical
+
+# the CI check: own tests, sign-off of every configuration, then the open items
+test: unit netlist
+	@for config in $(CONFIGS); do \
+	    started=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "$$config wall time: $$(( $$(date +%s) - started )) s"; \
+	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -42,7 +42,10 @@ row of the specification. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-    make netlists     # schematics to SPICE under build/netlist
-    make check        # netlists, then signoff run on every configuration in signoff/
+    make run      # the whole front end from the coil at typical, with its figures
+    make test     # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs the packages and calls `make check`.
+Both install the Python packages of requirements.txt into build/venv first.
+`.ci/run` installs the system packages and calls `make test`. Schematics are
+in cells/, benches in benches/, the model in model/, sign-off configuration
+in signoff/ and design notes in doc/.
