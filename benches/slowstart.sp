@@ -1,0 +1,42 @@
+Guevolt start-up in a slowly rising field
+.param emf=1.5 iload=100u vref=0.6
+.param carrier=13.56meg tstop=21u
+.param tramp=20u
+
+* coil and field
+bfield emf lb v='emf*sin(2*pi*carrier*time)*min(1, time/tramp)'
+rsource emf n1 200
+lcoil n1 n2 1.5u
+rcoil n2 la 4.3
+rlb lb 0 1g
+
+* device under test
+.include cells/harvester.spice
+.include cells/core.spice
+.include cells/guevolt.spice
+xdut la lb vrect vout pg vref en 0 guevolt
+
+* reference and enable
+vreference vrs 0 {vref}
+rreference vrs vref 1k
+venable ens 0 1.2
+renable ens en 1k
+
+* load
+* The load is connected from field-on. Below 0.2 V it acts as a resistor,
+* so the discharged rail is not pulled below VSS.
+vload vout nload 0
+bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
+
+* The chip starts discharged: the operating point has the field off.
+.tran 0.5n {tstop}
+.save v(vrect) v(vout) v(pg)
+
+* measurements
+* PG counts as asserted at half the 1.2 V rail.
+.meas tran t_pg when v(pg)=0.6 rise=1
+.meas tran t_pg_us param='1e6*t_pg'
+.meas tran pg_early_v max par('v(pg)*(v(vout)<1.1)')
+.meas tran vout_peak_v max v(vout)
+.meas tran vrect_peak_v max v(vrect)
+.end
