@@ -364,3 +364,14 @@ clamp pulls LA hard every cycle at 4 V EMF. The harvester bench, which ran
 the same limiter at 4 V EMF at reltol 1e-4, completed at both corners. The
 tolerance or the field source's form must change before the clamp rows can
 be judged at those corners.
+
+We ran the failing fast_hot clamp deck by hand with six sets of options.
+Gear with maxord 2 and gear with gmin 1e-11 stopped at the same 2.24 us.
+Trapezoidal integration at reltol 3e-4 completed in 106 s, and gear with
+abstol 1e-10 and chgtol 1e-15 completed in 180 s. The two agree to 0.1 mV on
+VRECT, LA and VOUT. Trapezoidal integration also completed the slow_cold
+clamp run (VRECT 2.87 V, LA 3.11 V), the fast_hot overshoot run and the
+60 us operation run, and gives the rectifier's efficiency at typical as
+78.56 %, the same as gear. Every simulation now uses trapezoidal
+integration. A larger time step bound is no way out, since a 4 ns bound
+brought the same failure back on the rectifier bench.
