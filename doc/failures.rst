@@ -375,3 +375,22 @@ clamp run (VRECT 2.87 V, LA 3.11 V), the fast_hot overshoot run and the
 78.56 %, the same as gear. Every simulation now uses trapezoidal
 integration. A larger time step bound is no way out, since a 4 ns bound
 brought the same failure back on the rectifier bench.
+
+Operation run: load steps and the PG edge count
+-----------------------------------------------
+
+The first complete operation run at typical (trapezoidal integration) counted
+one missed check, the rail 2.4 % low after the field loss. That figure was a
+measuring error: the average took the 50 cycles before the 5 us mark, which
+hold the recovery itself. Over the ten cycles from the mark, VOUT reads
+1.189 V. The run also showed that the bench counted PG's rising edges by
+number (second rise, third rise), while PG fell and rose again at every fast
+load step. A 100 to 200 uA step in 10 ns pulled VOUT from 1.195 V to
+0.976 V, and a 0 to 200 uA step while the field fell from 4 V to 1.5 V EMF
+pulled it to 0.57 V, with PG still at 1.0 V while VOUT was under 1.00 V.
+The regulator's OTA output carries about 10 pF and slews at about 0.25 V/us,
+so the pass device follows a load step only after about 0.6 us. The bench
+now finds each edge after its own event, checks PG against VOUT over the
+whole cycle, and takes each settled rail over ten cycles. The load step and
+the fall of the field are 1 us apart. An undershoot path that pulls the pass
+gate directly is being added to the regulator.
