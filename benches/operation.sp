@@ -31,9 +31,14 @@ renable ens en 1k
 vload vout nload 0
 bload nload 0 i='min(1, max(v(nload), 0)/0.2)*(ilight+(iload-ilight)*min(1, max(0, (time-tload)/10n))-iload*min(1, max(0, (time-tunload)/10n))+iload*min(1, max(0, (time-treload)/10n)))'
 
+* first PG assertion
+* The node pgseen rises once PG has first been asserted and never falls.
+bpgseen 0 pgseen i='10u*min(1, max(0, (v(pg)-0.6)*10))*(1-min(1, max(0, v(pgseen))))'
+cpgseen pgseen 0 1p
+
 * The chip starts discharged: the operating point has the field off.
 .tran 0.5n {tstop}
-.save v(la) v(lb) v(vrect) v(vout) v(pg)
+.save v(la) v(lb) v(vrect) v(vout) v(pg) v(pgseen)
 
 * start-up
 .meas tran t_pg when v(pg)=0.6 rise=1
@@ -41,9 +46,13 @@ bload nload 0 i='min(1, max(v(nload), 0)/0.2)*(ilight+(iload-ilight)*min(1, max(
 .meas tran start_fault param='(t_pg > 20u) + (vout_rise1_v < 1.1)'
 
 * power-good against the rail
-* PG must be low whenever VOUT is under 1.00 V, over the whole cycle.
+* PG must be low whenever VOUT is under 1.00 V, over the whole cycle, and
+* must stay asserted while neither the load nor the field changes: from its
+* first assertion to the load step, and through the rise of the field.
 .meas tran pg_low_v max par('v(pg)*(v(vout)<1.0)')
-.meas tran pg_fault param='pg_low_v > 0.3'
+.meas tran pg_start_min_v min par('v(pg)+2*(v(pgseen)<0.5)') from=0 to=tload
+.meas tran pg_strong_min_v min v(pg) from='tload+2u' to=tunload
+.meas tran pg_fault param='(pg_low_v > 0.3) + (pg_start_min_v < 0.6) + (pg_strong_min_v < 0.6)'
 
 * settled rail in each phase
 .meas tran vout_weak_v avg v(vout) from='tstrong-window' to=tstrong
