@@ -119,7 +119,7 @@ C {lab_pin.sym} 1060 540 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MI1 w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 1 {name=l69 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1020 720 0 0 {name=l70 sig_type=std_logic lab=pg_bar}
-C {lab_pin.sym} 1060 690 0 1 {name=l71 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1060 690 0 1 {name=l71 sig_type=std_logic lab=pg_supply}
 C {lab_pin.sym} 1060 720 0 1 {name=l72 sig_type=std_logic lab=VOUT}
 T {lv inverter, weaker than MK} 1100 710 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 900 0 0 {name=MI2 w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -237,3 +237,12 @@ C {lab_pin.sym} 3640 1470 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3640 1620 0 0 {name=CW10 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 3640 1590 0 0 {name=l141 sig_type=std_logic lab=top}
 C {lab_pin.sym} 3640 1650 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1980 0 0 {name=MQ5 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2010 0 1 {name=l143 sig_type=std_logic lab=pg_supply}
+C {lab_pin.sym} 1020 1980 0 0 {name=l144 sig_type=std_logic lab=kill}
+C {lab_pin.sym} 1060 1950 0 1 {name=l145 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1060 1980 0 1 {name=l146 sig_type=std_logic lab=VOUT}
+T {inverter supply off until kill falls, so MI1 never fights MK} 1100 1970 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 3640 1800 0 0 {name=CW11 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 3640 1770 0 0 {name=l147 sig_type=std_logic lab=pg_supply}
+C {lab_pin.sym} 3640 1830 0 0 {name=l148 sig_type=std_logic lab=VSS}
