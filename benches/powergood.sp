@@ -1,20 +1,36 @@
 Guevolt power-good thresholds
 .param iload=200u vref=0.6
-.param carrier=13.56meg tstop=16u
-.param vouthigh=1.19 voutlow=1.0 rate=30k
-.param tdown='(vouthigh-voutlow)/rate'
-.param emf0='(vouthigh+0.45+2200*(iload+15u))/1.86'
-.param vrect0='vouthigh+0.05+1000*iload'
+.param carrier=13.56meg
+.param vstart=1.17 vfloor=1.05 vtop=1.19 rate=20k
+.param tsettle=3u tstop=11u
+.param kp=1 ki=1e6
+.param emf0='iload>100u ? 1.35 : 1.0'
+.param vrect0='iload>100u ? 1.9 : 1.3'
+
+* VOUT target
+* VOUT holds at vstart while the run settles, then falls at 2 mV per 100 ns.
+* Half a microsecond after PG has fallen the target turns and rises at the
+* same rate to vtop. Turning on PG keeps both crossings slow within the time
+* of the run wherever mismatch puts the trips, and keeps VRECT off the
+* undervoltage flag at no load.
+bturn 0 turn i='(time>tsettle && v(pg)<v(vout)/2 && v(turn)<1) ? 1u : 0'
+cturn turn 0 1p
+rturn turn 0 1t
+btarget 0 target i='time<tsettle ? 0 : 1p*(v(turn)<0.5 ? -rate*(v(target)>vfloor) : rate*(v(target)<vtop))'
+ctarget target 0 1p
+rtarget target 0 1t
 
 * field strength servo
-* A real reader field would not do this. The field strength is steered so
-* that VOUT follows a slow triangle in dropout at every corner, which lets a
-* short run cross both thresholds at a known rate. The servo integrates the
-* VOUT error, and its crossover (50 kHz) sits well below the rail's pole.
-btarget target 0 v='time<tdown ? vouthigh-rate*time : voutlow+rate*(time-tdown)'
-bservo 0 field i='1e-4*(v(target)-v(vout))'
-cservo field 0 0.5n
-rservo field 0 1t
+* A real reader field would not do this. Near the thresholds the regulator's
+* throttle pins VRECT, so VOUT integrates the field's surplus current, and an
+* integrating servo alone would oscillate. The servo is proportional plus
+* integral, with its zero below the crossover.
+rsense vout sense 10k
+csense sense 0 5p
+bintegral 0 integral i='ki*1n*(v(target)-v(sense))'
+cintegral integral 0 1n
+rintegral integral 0 1t
+bservo field 0 v='v(integral)+kp*(v(target)-v(sense))'
 
 * coil and field
 bfield emf lb v='max(0, v(field))*sin(2*pi*carrier*time)'
@@ -39,20 +55,40 @@ renable ens en 1k
 vload vout nload 0
 bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 
-* The run starts in dropout with PG high.
-.ic v(field)={emf0} v(vrect)={vrect0} v(vout)={vouthigh} v(lb)={vrect0/2}
+* start with PG and both flags high
+* At 200 uA VRECT starts high, and the load drains the surplus within a
+* microsecond. With no load it starts at 1.3 V, where the regulator's
+* amplifier still has headroom at slow_cold. The settling time covers the
+* field's first error at every corner.
+.ic v(target)={vstart} v(turn)=0 v(integral)={emf0} v(sense)={vstart}
++ v(vrect)={vrect0} v(vout)={vstart}
 + v(xdut.xharvester.xrectifier.vl1)=0.67 v(xdut.xharvester.xrectifier.vl2)={vrect0-0.63}
 + v(xdut.xcore.start)={vrect0} v(xdut.xcore.vrok)={vrect0} v(xdut.xcore.xbias.hold)={vrect0}
++ v(xdut.xcore.xpowergood.good)={vrect0} v(xdut.xcore.xpowergood.pg_bar)=0 v(xdut.xcore.xpowergood.kill)=0
++ v(xdut.xcore.xpowergood.pg_supply)={vstart} v(pg)={vstart}
++ v(xdut.xcore.xbias.uv_bar)=0 v(xdut.xcore.xbias.start_bar)=0
+
+* The operating point often fails when the coil pins and the IVC logic are
+* left to find their own levels, and the transient fallback that follows
+* starts the chain from nothing. LA, LB and the coil nodes start at VRECT/2,
+* and the logic in the state it holds between carrier edges.
+.ic v(la)={vrect0/2} v(n1)={vrect0/2} v(n2)={vrect0/2} v(lb)={vrect0/2}
++ v(xdut.xharvester.xrectifier.snb)=0 v(xdut.xharvester.xrectifier.sn)={vrect0}
++ v(xdut.xharvester.xrectifier.ond)=0 v(xdut.xharvester.xrectifier.offd)={vrect0}
++ v(xdut.xharvester.xrectifier.spb)={vrect0} v(xdut.xharvester.xrectifier.sp)=0
++ v(xdut.xharvester.xrectifier.pong)={vrect0} v(xdut.xharvester.xrectifier.poffg)=0
 
 .tran 0.5n {tstop}
-.save v(vrect) v(vout) v(pg) v(field) v(target)
+.save v(vrect) v(vout) v(pg) v(field) v(target) v(turn) v(xdut.xcore.vrok)
 
 * measurements
-* PG is judged at half of VOUT, its own supply.
-.meas tran t_fall when par('v(pg)-v(vout)/2')=0 fall=1 td=1u
-.meas tran t_rise when par('v(pg)-v(vout)/2')=0 rise=1 td=tdown
-.meas tran fall_v find v(vout) when par('v(pg)-v(vout)/2')=0 fall=1 td=1u
-.meas tran rise_v find v(vout) when par('v(pg)-v(vout)/2')=0 rise=1 td=tdown
+* PG is judged at half of VOUT, its own supply. The rise counts only after
+* the target has turned.
+.meas tran pg_settled_v find v(pg) at=tsettle
+.meas tran fall_v find v(vout) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
+.meas tran rise_v find v(vout) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
 .meas tran hysteresis_mv param='1000*(rise_v-fall_v)'
-.meas tran vrect_fall_v find v(vrect) when par('v(pg)-v(vout)/2')=0 fall=1 td=1u
+.meas tran vrect_fall_v find v(vrect) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
+.meas tran vrect_rise_v find v(vrect) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
+.meas tran vrok_low_v min v(xdut.xcore.vrok) from=tsettle to=tstop
 .end
