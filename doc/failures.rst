@@ -364,3 +364,63 @@ clamp pulls LA hard every cycle at 4 V EMF. The harvester bench, which ran
 the same limiter at 4 V EMF at reltol 1e-4, completed at both corners. The
 tolerance or the field source's form must change before the clamp rows can
 be judged at those corners.
+
+Whole-chain power-good bench read no trips
+------------------------------------------
+
+The first whole-chain powergood bench gave no PG trip inside its windows in
+most runs. Three faults of the bench added up, and none was in the
+comparator. Its field estimate for the ``.ic`` start was too weak for the
+chain as built, so VRECT fell from 1.44 V, the regulator's throttle cut the
+pass and VOUT fell through both thresholds within the first microsecond,
+before the falling window opened (typical and fast_hot). At slow_cold the
+operating point failed, the transient fallback started the chain from
+nothing and the servo wound the field up to 3.9 V. The servo was a pure
+integrator, while near the thresholds at 200 uA the throttle pins VRECT and
+VOUT integrates the field's surplus current, so VOUT swung between 0.90 and
+1.23 V and crossed the thresholds at 10 to 18 mV per 100 ns. The 49.2 mV
+hysteresis read at fast_hot came from that swing. VROK stayed high in every
+one of these runs.
+
+The bench now has a proportional-plus-integral servo, starts from VRECT of
+1.9 V (200 uA) or 1.3 V (no load) and settles at VOUT 1.17 V for 3 us. The
+target then falls at 2 mV per 100 ns and turns half a microsecond after PG
+has fallen, so both crossings stay slow wherever mismatch puts the trips and
+VRECT stays away from the undervoltage flag at no load. A run is 11 us. The
+operating point failed at some slow_cold starts until LA, the coil nodes, the
+IVC logic and the latch nodes of the flags and the output stage were given
+initial values as well (operating point of the deck checked at three corners,
+both loads and 30 samples).
+
+PG chattered at its rising edge in the chain
+--------------------------------------------
+
+With the bench above, PG rose, fell and rose again within 0.7 us at typical
+and slow_cold at 200 uA (slow_cold 1.128, 1.119 and 1.149 V on VOUT). While
+the comparator output rose slowly, the NAND pulled the inverter input low
+before the kill node had fallen, so the lv inverter drove PG against MK and
+drew about 15 uA from VOUT for 100 ns. In the chain the pass is a current
+source near the thresholds, so VOUT dipped by about 20 mV and the comparator
+turned back, before the hysteresis switch had settled through the divider's
+0.6 us time constant. The detector bench showed the same chatter at
+slow_cold once VRECT was set 0.6 V above VOUT (hand run at 20 mV/us), because
+its 1 kOhm source had hidden it with VRECT only 10 mV above VOUT. An hv PMOS
+gated by the kill node now supplies the lv inverter, so PG can only be
+pulled up once MK has let go. The same detector runs then read rises of
+1.145 to 1.152 V and 28.6 to 31.8 mV of hysteresis over the three corners.
+
+No-load rise read on a restart at slow_cold
+-------------------------------------------
+
+At slow_cold with no load the powergood bench reads a rise of 1.170 V and
+65.6 mV of hysteresis (signoff sim, schematic), while typical and fast_hot
+read 33.3 and 34.3 mV. The falling trip is normal (1.104 V, with VRECT at
+1.099 V and VROK high). On the way back up the regulator passes almost no
+current until VRECT reaches about 1.3 V, because the throttle takes the
+driver's current limit away below that, so VOUT creeps at 0.1 to 0.3 V/us
+while the servo lifts VRECT from 1.09 to 1.30 V and then jumps at 0.3 to
+0.4 V/us as the limit opens. PG then rises late on a fast edge. A slower
+servo (a third of the gain) made it worse, 80.0 mV (hand run of the bench),
+because the field overshot further before VOUT answered. The no-load
+hysteresis row stays open at slow_cold until the regulator conducts below
+VRECT 1.3 V there.
