@@ -389,8 +389,17 @@ has fallen, so both crossings stay slow wherever mismatch puts the trips and
 VRECT stays away from the undervoltage flag at no load. A run is 11 us. The
 operating point failed at some slow_cold starts until LA, the coil nodes, the
 IVC logic and the latch nodes of the flags and the output stage were given
-initial values as well (operating point of the deck checked at three corners,
-both loads and 30 samples).
+initial values as well. With them the operating point converged without
+fallback in every run reported here (three corners at both loads, and 30
+samples at typical and 200 uA).
+
+With this bench, signoff sim at 200 uA reads rises of 1.1445, 1.1419 and
+1.1496 V and hysteresis of 31.0, 28.7 and 29.4 mV at typical, slow_cold and
+fast_hot, and 1.1091 to 1.1624 V and 21.9 to 38.1 mV over 30 samples at
+typical (schematic). With no load it reads 1.1442 and 1.1517 V and 33.3 and
+34.3 mV at typical and fast_hot. Each run takes 117 to 155 s of CPU. The
+mismatch spread of the rise (10.7 mV sigma) is well over the 6 mV that the
+plan budgets, so sample 19 sits 9 mV above the lower limit.
 
 PG chattered at its rising edge in the chain
 --------------------------------------------
