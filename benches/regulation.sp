@@ -29,9 +29,12 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 
 * The run starts near its settled state to save CPU time. The pump capacitor
 * rests near half the rail, and both IVC levels start at their settled values.
+* The amplifier output starts where the driver carries about the full load,
+* because with VOUT held at 1.2 V the operating point leaves it undecided.
 .ic v(vrect)={vrect0} v(vout)=1.2 v(lb)={vrect0/2}
 + v(xdut.xharvester.xrectifier.vl1)=0.67 v(xdut.xharvester.xrectifier.vl2)={vrect0-0.63}
 + v(xdut.xcore.start)={vrect0} v(xdut.xcore.vrok)={vrect0} v(xdut.xcore.xbias.hold)={vrect0}
++ v(xdut.xcore.xregulator.amp_out)=1.0
 
 .tran 0.5n {tstop}
 .save v(vrect) v(vout) v(pg)

@@ -34,6 +34,7 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)*(1-min(1, max(0, (time-tphas
 .ic v(vrect)={vrect0} v(vout)=1.2 v(lb)={vrect0/2}
 + v(xdut.xharvester.xrectifier.vl1)=0.67 v(xdut.xharvester.xrectifier.vl2)={vrect0-0.63}
 + v(xdut.xcore.start)={vrect0} v(xdut.xcore.vrok)={vrect0} v(xdut.xcore.xbias.hold)={vrect0}
++ v(xdut.xcore.xregulator.amp_out)=1.0
 
 .tran 0.5n {tstop}
 .save v(vrect) v(vout) v(pg)

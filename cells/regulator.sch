@@ -152,12 +152,12 @@ C {lab_pin.sym} 1540 540 0 0 {name=l86 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1580 570 0 1 {name=l87 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1580 540 0 1 {name=l88 sig_type=std_logic lab=VRECT}
 T {pass, 30 x the diode, 0.35 V dropout at 200 uA} 1620 530 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 720 0 0 {name=MLIMIT w=40u l=2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 720 0 0 {name=MLIMIT w=100u l=2u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 690 0 1 {name=l89 sig_type=std_logic lab=DRIVE_SOURCE}
 C {lab_pin.sym} 1540 720 0 0 {name=l90 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 1580 750 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 720 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {driver current limit, 40 x the throttle current} 1620 710 0 0 0.2 0.2 {layer=4}
+T {driver current limit, 100 x the throttle current} 1620 710 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 900 0 0 {name=MLD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 870 0 1 {name=l93 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 1540 900 0 0 {name=l94 sig_type=std_logic lab=LIMIT}
@@ -258,6 +258,12 @@ C {lab_pin.sym} 2580 1980 0 0 {name=l158 sig_type=std_logic lab=CLAMP_G}
 C {lab_pin.sym} 2620 2010 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 1980 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {pulls the driver down while clamping} 2660 1970 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2160 0 0 {name=MCR w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 2130 0 1 {name=l273 sig_type=std_logic lab=CLAMP_G}
+C {lab_pin.sym} 2580 2160 0 0 {name=l274 sig_type=std_logic lab=CLAMP_N}
+C {lab_pin.sym} 2620 2190 0 1 {name=l275 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 2160 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {empties the clamp gate once the trip clears, the diode alone takes tens of us} 2660 2150 0 0 0.2 0.2 {layer=4}
 T {start boost} 3120 -120 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 0 0 0 {name=MLT w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 -30 0 1 {name=l161 sig_type=std_logic lab=VRECT}
