@@ -35,8 +35,34 @@ renable ens en 1k
 xbias vrect en vref ibreg ibpg start vrok 0 bias
 xregulator vrect vout vfb vref ibreg start 0 regulator
 xdetector ibpg ibpg vrect vrect sg13_hv_pmos w=20u l=2u ng=2 m=1
-.nodeset v(start)={rail} v(vrok)={rail} v(xbias.hold)={rail} v(xbias.ngate)=0.58
-+ v(xbias.pgate)={rail-0.8} v(vout)=1.2 v(vrect)={rail}
+.nodeset v(start)={rail} v(vrok)={rail} v(xbias.hold)={rail} v(vout)=1.2 v(vrect)={rail}
+
+* Nodesets put every flag, latch and helper comparator in the state that it
+* holds in regulation, and the analog nodes near their typical values. The
+* logic levels are the same at every corner. Without them Newton wanders into
+* a helper's other state or stalls.
+.nodeset v(xbias.start_bar)=0 v(xbias.latch_stack)=0 v(xbias.start_over)={rail}
++ v(xbias.start_out)=0.3 v(xbias.uv_out)=0 v(xbias.uv_good)={rail} v(xbias.uv_bar)=0
++ v(xbias.uv_stack1)=0 v(xbias.uv_stack2)=0 v(xbias.uv_stack3)=0 v(xbias.startup)=0
++ v(xbias.startup_source)=0 v(xbias.degen_switch)=0 v(xbias.div_bottom)=0
++ v(xbias.tap_uv)={rail*600/4125} v(xbias.tap_start)={rail*375/4125} v(xbias.tap_ref)={vref/4}
++ v(xbias.degen)=0.045 v(xbias.uv_tail)=0.9 v(xbias.start_tail)=0.9 v(xbias.uv_diode)=0.67
++ v(xbias.start_diode)=0.66 v(xbias.pgate)={rail-0.8} v(ibreg)={rail-0.85} v(ibpg)={rail-0.8}
+.nodeset v(xregulator.fb)={vref} v(xregulator.tail)=1.3 v(xregulator.cascode)=0.45
++ v(xregulator.mirror)=1.1 v(xregulator.cascode_bias)=1.25 v(xregulator.helper_bias)={rail-1.15}
++ v(xregulator.amp_out)=0.9 v(xregulator.gate)={rail-0.9} v(xregulator.drive_source)=0.01
++ v(xregulator.driver_degeneration)=0.1 v(xregulator.limit)=0.72 v(xregulator.throttle_tail)=1.25
++ v(xregulator.nref)=0.8 v(xregulator.high_tail)=1.3 v(xregulator.high_diode)=0.77
++ v(xregulator.high_trip)=0.08 v(xregulator.clamp_n)={rail} v(xregulator.clamp_source)={rail}
++ v(xregulator.clamp_g)=0 v(xregulator.low_tail)=1.3 v(xregulator.low_diode)=0.72
++ v(xregulator.low_trip)=0.04 v(xregulator.boost)={rail-0.3} v(xregulator.start_n)=0
++ v(xregulator.preset)=0
+
+* At slow_cold with 200 uA, Newton, gmin and source stepping all fail, and the
+* operating point comes from the transient that optran starts from these
+* states. It runs 60 us, far longer than the loop takes to settle, and there
+* it reads VOUT within 10 uV of the gmin-stepped point at VRECT 1.7 V.
+.ic v(start)={rail} v(vrok)={rail} v(xbias.hold)={rail} v(vrect)={rail} v(vout)=1.2
 
 * storage, 100 pF
 xcout1 vout 0 cap_cmim w=129.1u l=129.1u
@@ -45,7 +71,9 @@ xcout3 vout 0 cap_cmim w=129.1u l=129.1u
 xcout4 vout 0 cap_cmim w=129.1u l=129.1u
 
 * load
-iload vout 0 {iload}
+* The load fades out below 0.2 V as in the chain benches. An ideal sink
+* would pull VOUT below VSS in Newton's first steps.
+bload vout 0 i='iload*min(1, max(v(vout), 0)/0.2)'
 
 * loop probe
 * Tian's probe between VOUT and VFB. The first AC run injects a voltage, the
@@ -55,6 +83,7 @@ iprobe 0 vout dc 0 ac 0
 
 * measurements
 .control
+optran 1 1 1 20n 60u 0
 op
 let vout_dc = v(vout)
 let vrect_dc = v(vrect)
