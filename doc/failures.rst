@@ -344,14 +344,64 @@ Regulator short of current with the bias cell at slow_cold
 The regulator was designed with a 1 uA bench bias, but the bias cell's unit
 is 0.49 uA at slow_cold and 1.74 uA at fast_hot (bias bench), because it is
 a thermal voltage over rhigh. In the chain at slow_cold, with 200 uA of load,
-VOUT ramped at only 0.1 V/us and read 0.40 V at the end of the regulation
-run, and the sequence run read 83.6 % error. The driver current limit is
-a fixed multiple of the throttle's share of the bias, so at slow_cold it
-caps the pass current near the load itself and leaves almost nothing to
-charge the 100 pF. A run with the loop bench's operating point and a
-0.5 uA bench bias at slow_cold read VOUT 1.184 V at 200 uA against 1.196 V
-with 1 uA. Raising the limit to 100 times the throttle current is the next
-step and is not yet run through the chain.
+the regulation run read VOUT 0.40 V (66.7 %) and the sequence run 83.6 %.
+
+The most that the pass device could give is the product of three factors,
+and each was short of its design value. With VFB held low and VOUT held at
+1.2 V (regulator and bias cell alone, slow_cold, VRECT 1.7 V), the throttle
+tail carried 0.23 uA instead of 0.5 uA, the 40:1 limit mirror gave 32:1
+because MLIMIT sat at 0.19 V of drain voltage against 0.75 V on its diode,
+and the pass mirror gave 26:1 instead of 30:1. The pass then gave 194 uA at
+VRECT 1.7 V and 210 uA at 1.86 V, which is the load and the bleed. The
+regulation bench made it worse, because it starts with VOUT held at 1.2 V,
+which leaves the amplifier output undecided in the operating point. It
+started at 0.36 V with the pass off, VOUT fell to nothing in 1 us, and the
+starved regulator took the rest of the run to climb back at 0.1 V/us.
+
+MLIMIT is now 100 um wide (100 times its diode), which costs no quiescent
+current. In the same run the pass gives 271 uA at VRECT 1.7 V and 328 uA at
+1.86 V at slow_cold, 364 and 439 uA at typical, and 461 and 573 uA at
+fast_hot. At slow_cold the limit now comes from the driver's own headroom,
+and MLIMIT sits in triode until the throttle closes. The chain benches that
+start from 1.2 V with 200 uA (regulation, sequence, field loss) start the
+amplifier output at 1.0 V, inside the range that the driver needs at 200 uA
+over the corners (0.95 to 1.24 V). The regulation bench then reads 0.045 %
+at slow_cold, 0.35 % at typical and 0.39 % at fast_hot (schematic).
+
+Clamp gate not emptied after a clamp
+------------------------------------
+
+The overshoot clamp's gate (CLAMP_G) was emptied only by its diode, whose
+current falls off exponentially. In a regulator run from a DC rail at 200 uA
+it stayed at 0.35 to 0.48 V at typical and 0.53 to 0.85 V at slow_cold for
+the whole 8 us after a start, so the clamp device and the driver pull-down
+were never fully off. An NMOS on the inverted trip (CLAMP_N) now empties the
+gate once the trip clears, and in the same runs CLAMP_G reads 0 V outside a
+clamp at every corner. VOUT at the end of those runs moved by under 0.3 %,
+and the slow approach of VOUT at typical (1.8 % low 2 us after the start,
+0.5 % at 8 us) did not change, so it comes from elsewhere in the loop.
+
+Loop bench without a true operating point
+-----------------------------------------
+
+With the bias cell in the loop bench, the operating point at 200 uA fell
+back to ngspice's transient operating point at every corner, and at
+slow_cold with no load that left VOUT 1.5 % high, because the default
+transient of 10 us had not settled. Three things caused it. The load was an
+ideal current sink, which pulls VOUT below VSS in Newton's first steps
+whenever the pass is off, so it now fades out below 0.2 V as in the chain
+benches. Only the start latch had nodesets, and Newton often landed with a
+helper comparator in its other state. Every flag, latch and helper now has
+a nodeset at its regulation level, and the analog nodes have nodesets near
+their typical values. A nodeset of the bias cell's NMOS gate at its typical
+value (0.58 V, against 0.65 V at slow_cold) kept the slow_cold point from
+converging at all, so it has none. At slow_cold with 200 uA Newton, gmin and
+source stepping still fail, so the bench sets the transient operating point
+to run 60 us from the latch states. There it reads VOUT 1.19395 V at VRECT
+1.7 V, against 1.19394 V from a gmin-stepped run of the same point. Every
+other corner and load now converges by Newton. The loop bench then reads
+0.09 to 0.48 % at 200 uA and 61.7 to 81.9 degrees of phase margin over the
+three corners, both rails and both loads (schematic).
 
 Clamp runs stopped at reltol 3e-4
 ---------------------------------
