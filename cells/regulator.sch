@@ -359,6 +359,12 @@ C {lab_pin.sym} 3620 900 0 0 {name=l226 sig_type=std_logic lab=START_N}
 C {lab_pin.sym} 3660 930 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3660 900 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {holds VOUT at VSS while the pass is off} 3700 890 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 1080 0 0 {name=MCP w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 1050 0 1 {name=l277 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 3620 1080 0 0 {name=l278 sig_type=std_logic lab=START_N}
+C {lab_pin.sym} 3660 1110 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3660 1080 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {holds CC's lower plate while the pass is off, a dumped VOUT would kick it below VSS and cut the start ramp's feedback} 3700 1070 0 0 0.2 0.2 {layer=4}
 T {wire loads} 4160 -120 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 4160 0 0 0 {name=CW1 C=50f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 4160 -30 0 0 {name=l229 sig_type=std_logic lab=VOUT}

@@ -403,6 +403,42 @@ other corner and load now converges by Newton. The loop bench then reads
 0.09 to 0.48 % at 200 uA and 61.7 to 81.9 degrees of phase margin over the
 three corners, both rails and both loads (schematic).
 
+Regulator rings between clamp and boost after a load step
+---------------------------------------------------------
+
+With the driver limit raised, a step from 0 to 200 uA in 10 ns with VRECT
+fed from 2.8 V through 1 kOhm (regulator and bias cell alone, slow_cold)
+leaves VOUT swinging by 0.22 V peak to peak from 4 to 7 us after the step,
+and still by 74 mV in the last of those microseconds.
+Each overshoot fires the clamp, whose driver pull-down (MSINK, as large as
+the clamp gate's diode) takes the amplifier output about 0.3 V below its
+level, so VOUT falls to the boost trip and the boost takes the output back
+up. The step itself takes VOUT down to 0.14 V at slow_cold, 0.63 V at
+typical and 0.87 V at fast_hot, because the amplifier output slews at only a
+few tenths of a volt per microsecond. That was so before the limit changed
+(0.13 V at slow_cold and 0.60 V at typical with the 40 um limit), but the
+swing from 4 to 7 us after the step was then 73 mV, and 10 mV in the last
+microsecond.
+
+An MSINK 2 um long (a quarter of the current) cut the swing to 28 mV, but a
+field-on from 0 to 2.8 V in 0.3 us with no load (same circuit) then peaked at
+1.43 V at typical against 1.28 V. At 1 um long it peaked at 1.33 V at
+typical and 1.40 V at slow_cold. MSINK stays 0.5 um long, and the ringing is
+open.
+
+Dumped VOUT cut the start ramp's feedback
+-----------------------------------------
+
+A regulator run with VRECT fed from 2.8 V through 1 kOhm and cut for 1.5 us
+at 200 uA (slow_cold) showed the start latch reset while VRECT was still at
+1.9 V and falling at about 1.1 V/us, because VROK fell there. MHOLD then
+emptied VOUT, and CC pulled its lower plate (CASCODE) to -0.37 V, which
+turned the amplifier's mirror off. When the latch set again the start ramp
+had no feedback through CC, the amplifier output went to its rail, and VOUT
+overshot to 1.42 V. MCP now holds CASCODE at VSS while START is low, and the
+same run peaks at 1.30 V. Why VROK falls at 1.9 V on a fast fall, far above
+its 1.03 V trip, was not examined.
+
 Clamp runs stopped at reltol 3e-4
 ---------------------------------
 
