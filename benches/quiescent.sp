@@ -29,10 +29,13 @@ renable ens en 1k
 vload vout nload 0
 bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 
-* The run starts near its settled state to save CPU time.
+* The run starts near its settled state to save CPU time. The amplifier
+* output starts at its no-load level, because with VOUT held at 1.2 V the
+* operating point leaves it undecided and then fails.
 .ic v(vrect)={vrect0} v(vout)=1.2 v(lb)={vrect0/2}
 + v(xharvester.xrectifier.vl1)=0.67 v(xharvester.xrectifier.vl2)={vrect0-0.63}
 + v(xcore.start)={vrect0} v(xcore.vrok)={vrect0} v(xcore.xbias.hold)={vrect0}
++ v(xcore.xregulator.amp_out)=0.75
 
 .tran 0.5n {tstop}
 .save v(vrect) v(vout) i(vcore) i(vload)
