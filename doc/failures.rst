@@ -439,6 +439,33 @@ overshot to 1.42 V. MCP now holds CASCODE at VSS while START is low, and the
 same run peaks at 1.30 V. Why VROK falls at 1.9 V on a fast fall, far above
 its 1.03 V trip, was not examined.
 
+Quiescent bench lost its operating point
+----------------------------------------
+
+With the regulator of the entries above, the quiescent bench's operating
+point at typical failed and fell back to ngspice's transient operating
+point, which left VRECT at 0.10 V and the start latch reset. The run then
+measured a restart and read 51.1 uA. With the earlier regulator the same
+deck converged by gmin stepping. As in the other chain benches that start
+with VOUT at 1.2 V, the amplifier output now starts at its no-load level
+(0.75 V), and the bench reads 27.9 uA at typical and 50.3 uA at fast_hot
+(schematic). The row is judged at typical only.
+
+Slow_cold chain rows after the limit change
+-------------------------------------------
+
+With the regulator fed, the rail, start-up and dropout rows pass at
+slow_cold, but three chain rows still miss there (chain benches at
+slow_cold, schematic). The sequence run reads 12.8 %: VOUT is 1.155 V at
+the end of the first phase, still settling from the run's start, and
+1.047 V 5.3 us after the step to 200 uA in the strong field, where the
+regulator rings as in the load-step entry above. The field-loss run reads
+3.7 % (0.7 us loss) and 4.8 % (1.2 us loss) 5 us after the field returns,
+and PG now falls only when VOUT has reached 0.968 V, so PG is still high
+while VOUT is under 1.00 V. That row passed at slow_cold before only
+because the starved regulator never brought VOUT up. At typical the same
+bench reads PG falling at VOUT 1.028 V.
+
 Clamp runs stopped at reltol 3e-4
 ---------------------------------
 
