@@ -466,6 +466,17 @@ while VOUT is under 1.00 V. That row passed at slow_cold before only
 because the starved regulator never brought VOUT up. At typical the same
 bench reads PG falling at VOUT 1.028 V.
 
+Sequence at typical after the limit change
+------------------------------------------
+
+The sequence run at typical reads 2.37 % against 1.67 % in the first whole
+sign-off run, from VOUT at 1.172 V at the end of the strong-field phase
+without load. A hand run of the same deck shows the cause. When the field
+steps up to 4 V EMF, VOUT rises to 1.248 V and fires the overshoot clamp,
+whose driver pull-down takes the amplifier output low, so VOUT falls to
+1.120 V 1.1 us later and climbs back only at the pace of the amplifier's
+0.5 uA tail (1.194 V 3.2 us after the dip). This is open.
+
 Clamp runs stopped at reltol 3e-4
 ---------------------------------
 
