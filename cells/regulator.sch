@@ -420,3 +420,47 @@ C {lab_pin.sym} 500 2160 0 0 {name=l270 sig_type=std_logic lab=CASCODE_BIAS}
 C {lab_pin.sym} 540 2190 0 1 {name=l271 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 2160 0 1 {name=l272 sig_type=std_logic lab=VSS}
 T {0.5 uA into the helper diode} 580 2150 0 0 0.2 0.2 {layer=4}
+T {undershoot path} 4680 -120 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 0 0 0 {name=MUS w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 -30 0 1 {name=l273 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 4660 0 0 0 {name=l274 sig_type=std_logic lab=LOW_TRIP}
+C {lab_pin.sym} 4700 30 0 1 {name=l275 sig_type=std_logic lab=UNDERSHOOT_ENABLE}
+C {lab_pin.sym} 4700 0 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {pulls the pass gate while VOUT is low, small to keep LOW_TRIP fast} 4740 -10 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 180 0 0 {name=MUE w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 150 0 1 {name=l277 sig_type=std_logic lab=UNDERSHOOT_ENABLE}
+C {lab_pin.sym} 4660 180 0 0 {name=l278 sig_type=std_logic lab=START}
+C {lab_pin.sym} 4700 210 0 1 {name=l279 sig_type=std_logic lab=UNDERSHOOT_LIMIT}
+C {lab_pin.sym} 4700 180 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {no pull against MGATE while START is low} 4740 170 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 360 0 0 {name=MUL w=32u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 330 0 1 {name=l281 sig_type=std_logic lab=UNDERSHOOT_LIMIT}
+C {lab_pin.sym} 4660 360 0 0 {name=l282 sig_type=std_logic lab=LIMIT}
+C {lab_pin.sym} 4700 390 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4700 360 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {32 x the throttle current, 16 uA split between the gate and the handover} 4740 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 4680 540 0 0 {name=CW13 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 4680 510 0 0 {name=l285 sig_type=std_logic lab=UNDERSHOOT_LIMIT}
+C {lab_pin.sym} 4680 570 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 720 0 0 {name=MUH w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 690 0 1 {name=l287 sig_type=std_logic lab=HANDOVER}
+C {lab_pin.sym} 4660 720 0 0 {name=l288 sig_type=std_logic lab=LOW_TRIP}
+C {lab_pin.sym} 4700 750 0 1 {name=l289 sig_type=std_logic lab=UNDERSHOOT_ENABLE}
+C {lab_pin.sym} 4700 720 0 1 {name=l290 sig_type=std_logic lab=VSS}
+T {same as MUS, so AMP_OUT gets a copy of the gate pull} 4740 710 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4680 900 0 0 {name=MUD w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 870 0 1 {name=l291 sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 4660 900 0 0 {name=l292 sig_type=std_logic lab=HANDOVER}
+C {lab_pin.sym} 4700 930 0 1 {name=l293 sig_type=std_logic lab=HANDOVER}
+C {lab_pin.sym} 4700 900 0 1 {name=l294 sig_type=std_logic lab=VRECT}
+T {handover diode, under 1.2 V at 8 uA} 4740 890 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4680 1080 0 0 {name=MUM w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 1050 0 1 {name=l295 sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 4660 1080 0 0 {name=l296 sig_type=std_logic lab=HANDOVER}
+C {lab_pin.sym} 4700 1110 0 1 {name=l297 sig_type=std_logic lab=AMP_OUT}
+C {lab_pin.sym} 4700 1080 0 1 {name=l298 sig_type=std_logic lab=VRECT}
+T {twice the diode, wide to stay saturated 0.6 V under VRECT} 4740 1070 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 4680 1260 0 0 {name=CTRIP w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 4680 1230 0 0 {name=l299 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 4680 1290 0 0 {name=l300 sig_type=std_logic lab=LOW_DIODE}
+T {0.1 pF, a fast fall starves the trip mirror so the comparator decides early} 4740 1250 0 0 0.2 0.2 {layer=4}

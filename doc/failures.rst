@@ -375,3 +375,37 @@ clamp run (VRECT 2.87 V, LA 3.11 V), the fast_hot overshoot run and the
 78.56 %, the same as gear. Every simulation now uses trapezoidal
 integration. A larger time step bound is no way out, since a 4 ns bound
 brought the same failure back on the rectifier bench.
+
+Load steps slew-limited by the amplifier output
+-----------------------------------------------
+
+The regulator's pass current follows AMP_OUT, which carries CA and rises at
+about 0.06 V/us from the OTA's 0.5 uA tail, and the start boost adds only
+3 uA to it. On the loadstep bench at typical (1.5 V EMF, steps in 10 ns) a
+100 to 200 uA step took VOUT from 1.218 V down to 0.987 V, and a 0 to
+200 uA step down to 0.572 V. We now let the low comparator pull the pass
+gate itself. MUS sinks from GATE while LOW_TRIP is high, limited by MUL to
+32 times the throttle current (16 uA at typical, shared with the handover
+below), and START gates it so that it never fights MGATE. GATE is a diode
+node of about 0.2 pF, so it moves within about 20 ns. On its own this held
+VOUT at the comparator's trip near 1.13 V for over 2 us, chattering by
+about 30 mV, because the boost turns weak when the comparator sits at its
+trip. MUH therefore copies the gate pull, and MUD and MUM mirror twice that
+into AMP_OUT, so the driver takes the load over. 0.1 pF from VFB into the
+comparator's mirror diode (CTRIP) makes it decide earlier on a fast fall.
+The same bench at typical then reads 1.101 V and 1.076 V.
+
+At slow_cold the driver limit (see the entry on the bias cell at
+slow_cold) holds MD below what the load needs, so the fast path carries
+the rest of the load and the handover winds AMP_OUT up to about 1.4 V.
+After the 200 uA to zero step the pass then stays at its limit for about
+0.4 us and VOUT peaks at 1.612 V, against 1.535 V before the change, where
+the start boost had wound AMP_OUT up as well. A hand run with MLIMIT raised
+to 100 times the throttle current read 1.488 V.
+
+The bench first held VOUT at 1.2 V by .ic, as the other whole-chain benches
+do, and the operating point left AMP_OUT near 0.5 V with the pass off, so
+VOUT fell to 0.67 V in the first microsecond. AMP_OUT is now set as well.
+A start with VOUT and AMP_OUT only nodeset solved the closed loop at
+typical, but at slow_cold the operating point failed and fell back to a
+transient one with VRECT at 0.6 V.
