@@ -460,7 +460,7 @@ C {lab_pin.sym} 4660 1080 0 0 {name=l296 sig_type=std_logic lab=HANDOVER}
 C {lab_pin.sym} 4700 1110 0 1 {name=l297 sig_type=std_logic lab=AMP_OUT}
 C {lab_pin.sym} 4700 1080 0 1 {name=l298 sig_type=std_logic lab=VRECT}
 T {twice the diode, wide to stay saturated 0.6 V under VRECT} 4740 1070 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 4680 1260 0 0 {name=CTRIP w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4680 1260 0 0 {name=CTRIP w=11.6u l=11.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 4680 1230 0 0 {name=l299 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 4680 1290 0 0 {name=l300 sig_type=std_logic lab=LOW_DIODE}
-T {0.1 pF, a fast fall starves the trip mirror so the comparator decides early} 4740 1250 0 0 0.2 0.2 {layer=4}
+T {0.2 pF, a fast fall starves the trip mirror so the comparator decides early} 4740 1250 0 0 0.2 0.2 {layer=4}

@@ -381,27 +381,58 @@ Load steps slew-limited by the amplifier output
 
 The regulator's pass current follows AMP_OUT, which carries CA and rises at
 about 0.06 V/us from the OTA's 0.5 uA tail, and the start boost adds only
-3 uA to it. On the loadstep bench at typical (1.5 V EMF, steps in 10 ns) a
-100 to 200 uA step took VOUT from 1.218 V down to 0.987 V, and a 0 to
-200 uA step down to 0.572 V. We now let the low comparator pull the pass
-gate itself. MUS sinks from GATE while LOW_TRIP is high, limited by MUL to
-32 times the throttle current (16 uA at typical, shared with the handover
-below), and START gates it so that it never fights MGATE. GATE is a diode
-node of about 0.2 pF, so it moves within about 20 ns. On its own this held
-VOUT at the comparator's trip near 1.13 V for over 2 us, chattering by
-about 30 mV, because the boost turns weak when the comparator sits at its
-trip. MUH therefore copies the gate pull, and MUD and MUM mirror twice that
-into AMP_OUT, so the driver takes the load over. 0.1 pF from VFB into the
-comparator's mirror diode (CTRIP) makes it decide earlier on a fast fall.
-The same bench at typical then reads 1.101 V and 1.076 V.
+3 uA to it. On the loadstep bench (1.5 V EMF, steps in 10 ns) a 100 to
+200 uA step took VOUT down to 0.984 V at typical, and a 0 to 200 uA step
+down to 0.572 V.
+
+We now let the low comparator pull the pass gate itself. MUS sinks from
+GATE while LOW_TRIP is high, limited by MUL to 32 times the throttle current
+(16 uA at typical, shared with the handover below), and START gates it so
+that it never fights MGATE. GATE is a diode node of about 0.2 pF, so it
+moves within about 20 ns. On its own this held VOUT at the comparator's
+trip near 1.13 V for over 2 us, swinging by about 30 mV and taking PG down
+with it, because the boost turns weak when the comparator sits at its trip.
+MUH therefore copies the gate pull, and MUD and MUM mirror twice that into
+AMP_OUT, so the driver takes the load over within about 1 us. 0.2 pF from
+VFB into the comparator's mirror diode (CTRIP) makes it decide earlier on a
+fast fall. With 0.1 pF the typical dips read 1.101 V and 1.076 V, and in
+regulation LOW_TRIP stays under 0.11 V with either. The path draws no
+current in regulation, and the no-load core current over the last
+microsecond of the quiescent run moved from 27.61 to 27.70 uA (hand runs of
+the quiescent deck).
+
+| Corner | 100 to 200 uA, before | after | 0 to 200 uA, before | after |
+|---|---|---|---|---|
+| typical | 0.984 V | 1.109 V | 0.572 V | 1.088 V |
+| slow_cold | 0.791 V | 1.111 V | 0.148 V | 1.055 V |
+| fast_hot | 1.014 V | 1.085 V | 0.813 V | 1.075 V |
+
+The figures are the lowest VOUT after each step on the loadstep bench
+(schematic). The after column comes from signoff runs, the before column
+from hand runs of the same deck with the previous regulator netlist. At
+fast_hot the regulator has not settled by the first step in either case
+(VOUT averages 1.144 V over the 0.3 us before it), because the overshoot
+clamp fires twice while AMP_OUT slews to its level.
+
+The remaining error after a step now closes only as fast as the linear
+loop, since the comparator lets go about 50 mV under regulation. 2 us after
+the 0 to 200 uA step VOUT reads 1.171 V at typical and 1.175 V at fast_hot,
+where the unchanged regulator, after its deeper dip, had overshot back to
+1.172 V and 1.192 V. The comparator's trip also lies close to PG's falling
+trip of 1.11 V. PG stayed high through every step at typical, but fell
+three times at fast_hot, each time with VOUT between 1.08 and 1.16 V (hand
+runs of the first cut).
 
 At slow_cold the driver limit (see the entry on the bias cell at
 slow_cold) holds MD below what the load needs, so the fast path carries
-the rest of the load and the handover winds AMP_OUT up to about 1.4 V.
-After the 200 uA to zero step the pass then stays at its limit for about
-0.4 us and VOUT peaks at 1.612 V, against 1.535 V before the change, where
-the start boost had wound AMP_OUT up as well. A hand run with MLIMIT raised
-to 100 times the throttle current read 1.488 V.
+the rest of the load. The regulation bench there now reads VOUT 1.153 V
+(3.95 %) instead of 0.40 V, still outside the rail limit, and the handover
+winds AMP_OUT up to about 1.4 V.
+After the 200 uA to zero step the pass stays at its limit for about 0.4 us
+and VOUT peaks at 1.612 V, against 1.535 V before the change, when VOUT had
+collapsed to 0.79 V and the start boost had wound AMP_OUT up as well. A hand
+run of the first cut (0.1 pF CTRIP) with MLIMIT raised to 100 times the
+throttle current read 1.488 V.
 
 The bench first held VOUT at 1.2 V by .ic, as the other whole-chain benches
 do, and the operating point left AMP_OUT near 0.5 V with the pass off, so
