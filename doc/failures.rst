@@ -430,9 +430,30 @@ the rest of the load. The regulation bench there now reads VOUT 1.153 V
 winds AMP_OUT up to about 1.4 V.
 After the 200 uA to zero step the pass stays at its limit for about 0.4 us
 and VOUT peaks at 1.612 V, against 1.535 V before the change, when VOUT had
-collapsed to 0.79 V and the start boost had wound AMP_OUT up as well. A hand
-run of the first cut (0.1 pF CTRIP) with MLIMIT raised to 100 times the
-throttle current read 1.488 V.
+collapsed to 0.79 V and the start boost had wound AMP_OUT up as well. Hand
+runs with MLIMIT raised to 100 times the throttle current read a 1.489 V
+peak with the undershoot path and 1.554 V without it, and dips of 1.111 V
+and 1.047 V with it against 0.864 V and 0.129 V without it, so the peak
+after a release at slow_cold stays open either way.
+
+The path also acts at start, while VOUT is below the trip, so the start
+ramp is no longer held near 1 V/us. The startup bench at typical gives PG
+at 2.96 us with 100 uA and 3.23 us with 200 uA (4.8 and 5.4 us in the last
+sign-off run), and VOUT peaks at 1.261 V and 1.295 V. At slow_cold it gives
+5.23 us and 6.78 us (8.8 and 19.5 us before), with peaks up to 1.307 V,
+and VOUT 2.003 % low at the end of the 200 uA run, just over the limit,
+against 7.25 % before.
+
+The same slow tail costs the field-loss recovery. The fieldloss bench at
+typical now reads VOUT 1.436 % and 2.103 % low 5 us after the field returns
+(0.7 and 1.2 us gaps), against 0.93 to 1.23 % before, so that row misses at
+typical with this change. A hand run with hysteresis in the low comparator
+(an NMOS gated by LOW_TRIP stealing 0.1 uA from its mirror diode, so that it
+lets go about half way back to regulation) read 1.049 % for the 1.2 us gap
+and 0.648 % on the regulation bench, but on the loadstep bench VOUT then
+rose to 1.232 V at 200 uA by the end of the run, because the handover left
+AMP_OUT too high and the linear loop could not take it back in time. It was
+not kept, and the hysteresis is still to be sized.
 
 The bench first held VOUT at 1.2 V by .ic, as the other whole-chain benches
 do, and the operating point left AMP_OUT near 0.5 V with the pass off, so
