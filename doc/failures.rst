@@ -587,3 +587,89 @@ servo (a third of the gain) made it worse, 80.0 mV (hand run of the bench),
 because the field overshot further before VOUT answered. The no-load
 hysteresis row stays open at slow_cold until the regulator conducts below
 VRECT 1.3 V there.
+
+Load steps slew-limited by the amplifier output
+-----------------------------------------------
+
+The regulator's pass current follows AMP_OUT, which carries CA and rises at
+about 0.06 V/us from the OTA's 0.5 uA tail, and the start boost adds only
+3 uA to it. On the loadstep bench (1.5 V EMF, steps in 10 ns) a 100 to
+200 uA step took VOUT down to 0.984 V at typical, and a 0 to 200 uA step
+down to 0.572 V.
+
+We now let the low comparator pull the pass gate itself. MUS sinks from
+GATE while LOW_TRIP is high, limited by MUL to 32 times the throttle current
+(16 uA at typical, shared with the handover below), and START gates it so
+that it never fights MGATE. GATE is a diode node of about 0.2 pF, so it
+moves within about 20 ns. On its own this held VOUT at the comparator's
+trip near 1.13 V for over 2 us, swinging by about 30 mV and taking PG down
+with it, because the boost turns weak when the comparator sits at its trip.
+MUH therefore copies the gate pull, and MUD and MUM mirror twice that into
+AMP_OUT, so the driver takes the load over within about 1 us. 0.2 pF from
+VFB into the comparator's mirror diode (CTRIP) makes it decide earlier on a
+fast fall. With 0.1 pF the typical dips read 1.101 V and 1.076 V, and in
+regulation LOW_TRIP stays under 0.11 V with either. The path draws no
+current in regulation, and the no-load core current over the last
+microsecond of the quiescent run moved from 27.61 to 27.70 uA (hand runs of
+the quiescent deck).
+
+| Corner | 100 to 200 uA, before | after | 0 to 200 uA, before | after |
+|---|---|---|---|---|
+| typical | 0.984 V | 1.109 V | 0.572 V | 1.088 V |
+| slow_cold | 0.791 V | 1.111 V | 0.148 V | 1.055 V |
+| fast_hot | 1.014 V | 1.085 V | 0.813 V | 1.075 V |
+
+The figures are the lowest VOUT after each step on the loadstep bench
+(schematic). The after column comes from signoff runs, the before column
+from hand runs of the same deck with the previous regulator netlist. At
+fast_hot the regulator has not settled by the first step in either case
+(VOUT averages 1.144 V over the 0.3 us before it), because the overshoot
+clamp fires twice while AMP_OUT slews to its level.
+
+The remaining error after a step now closes only as fast as the linear
+loop, since the comparator lets go about 50 mV under regulation. 2 us after
+the 0 to 200 uA step VOUT reads 1.171 V at typical and 1.175 V at fast_hot,
+where the unchanged regulator, after its deeper dip, had overshot back to
+1.172 V and 1.192 V. The comparator's trip also lies close to PG's falling
+trip of 1.11 V. PG stayed high through every step at typical, but fell
+three times at fast_hot, each time with VOUT between 1.08 and 1.16 V (hand
+runs of the first cut).
+
+At slow_cold the driver limit (see the entry on the bias cell at
+slow_cold) holds MD below what the load needs, so the fast path carries
+the rest of the load. The regulation bench there now reads VOUT 1.153 V
+(3.95 %) instead of 0.40 V, still outside the rail limit, and the handover
+winds AMP_OUT up to about 1.4 V.
+After the 200 uA to zero step the pass stays at its limit for about 0.4 us
+and VOUT peaks at 1.612 V, against 1.535 V before the change, when VOUT had
+collapsed to 0.79 V and the start boost had wound AMP_OUT up as well. Hand
+runs with MLIMIT raised to 100 times the throttle current read a 1.489 V
+peak with the undershoot path and 1.554 V without it, and dips of 1.111 V
+and 1.047 V with it against 0.864 V and 0.129 V without it, so the peak
+after a release at slow_cold stays open either way.
+
+The path also acts at start, while VOUT is below the trip, so the start
+ramp is no longer held near 1 V/us. The startup bench at typical gives PG
+at 2.96 us with 100 uA and 3.23 us with 200 uA (4.8 and 5.4 us in the last
+sign-off run), and VOUT peaks at 1.261 V and 1.295 V. At slow_cold it gives
+5.23 us and 6.78 us (8.8 and 19.5 us before), with peaks up to 1.307 V,
+and VOUT 2.003 % low at the end of the 200 uA run, just over the limit,
+against 7.25 % before.
+
+The same slow tail costs the field-loss recovery. The fieldloss bench at
+typical now reads VOUT 1.436 % and 2.103 % low 5 us after the field returns
+(0.7 and 1.2 us gaps), against 0.93 to 1.23 % before, so that row misses at
+typical with this change. A hand run with hysteresis in the low comparator
+(an NMOS gated by LOW_TRIP stealing 0.1 uA from its mirror diode, so that it
+lets go about half way back to regulation) read 1.049 % for the 1.2 us gap
+and 0.648 % on the regulation bench, but on the loadstep bench VOUT then
+rose to 1.232 V at 200 uA by the end of the run, because the handover left
+AMP_OUT too high and the linear loop could not take it back in time. It was
+not kept, and the hysteresis is still to be sized.
+
+The bench first held VOUT at 1.2 V by .ic, as the other whole-chain benches
+do, and the operating point left AMP_OUT near 0.5 V with the pass off, so
+VOUT fell to 0.67 V in the first microsecond. AMP_OUT is now set as well.
+A start with VOUT and AMP_OUT only nodeset solved the closed loop at
+typical, but at slow_cold the operating point failed and fell back to a
+transient one with VRECT at 0.6 V.
