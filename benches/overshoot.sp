@@ -29,6 +29,10 @@ renable ens en 1k
 vload vout nload 0
 bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)*min(1, max(0, (time-tload)/10n))*(1-min(1, max(0, (time-tunload)/10n)))'
 
+* Tighter absolute tolerances for this run alone: without them the 4 V
+* field's return stops with "timestep too small" at slow_cold and fast_hot.
+.option abstol=1e-10 chgtol=1e-15
+
 * The chip starts discharged: the operating point has the field off.
 .tran 0.5n {tstop}
 .save v(vrect) v(vout) v(pg)
