@@ -286,13 +286,13 @@ C {lab_pin.sym} 3140 510 0 1 {name=l173 sig_type=std_logic lab=LOW_DIODE}
 C {lab_pin.sym} 3100 540 0 0 {name=l174 sig_type=std_logic lab=LOW_DIODE}
 C {lab_pin.sym} 3140 570 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3140 540 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {2:1 mirror sets the trip below regulation} 3180 530 0 0 0.2 0.2 {layer=4}
+T {3:2 mirror sets the trip about 30 mV below regulation} 3180 530 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 720 0 0 {name=MLN1 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 690 0 1 {name=l177 sig_type=std_logic lab=LOW_TRIP}
 C {lab_pin.sym} 3100 720 0 0 {name=l178 sig_type=std_logic lab=LOW_DIODE}
 C {lab_pin.sym} 3140 750 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3140 720 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 900 0 0 {name=MLN2 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 900 0 0 {name=MLN2 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 870 0 1 {name=l181 sig_type=std_logic lab=LOW_TRIP}
 C {lab_pin.sym} 3100 900 0 0 {name=l182 sig_type=std_logic lab=LOW_DIODE}
 C {lab_pin.sym} 3140 930 0 1 {name=l183 sig_type=std_logic lab=VSS}
