@@ -516,8 +516,8 @@ The regulator's OTA output carries about 10 pF and slews at about 0.25 V/us,
 so the pass device follows a load step only after about 0.6 us. The bench
 now finds each edge after its own event, checks PG against VOUT over the
 whole cycle, and takes each settled rail over ten cycles. The load step and
-the fall of the field are 1 us apart. An undershoot path that pulls the pass
-gate directly is being added to the regulator.
+the fall of the field are 1 us apart, and the regulator got an undershoot
+path (see the entry on load steps below).
 
 Whole-chain power-good bench read no trips
 ------------------------------------------
@@ -673,3 +673,19 @@ VOUT fell to 0.67 V in the first microsecond. AMP_OUT is now set as well.
 A start with VOUT and AMP_OUT only nodeset solved the closed loop at
 typical, but at slow_cold the operating point failed and fell back to a
 transient one with VRECT at 0.6 V.
+
+PG dropped once after start-up
+------------------------------
+
+With the undershoot path in, the operation run at typical still counted one
+missed check, PG falling 2.5 us after its first assertion with no change of
+load or field. A hand run of the startup deck at typical (100 uA) showed why.
+As the doubler's rail settled from 1.94 to 2.2 V, the slew-limited amplifier
+swung VOUT between 1.24 and 1.115 V with a period of about 3 us. The low
+comparator, which tripped about 50 mV under regulation, only acted at
+1.116 V, which is under PG's falling trip. A 3:2 mirror in that comparator
+(MLN2 halved) moves its trip to about 30 mV under regulation. The operation
+run at typical then counted no missed check, PG came at 2.93 us, and the
+lowest VOUT after a load step on the loadstep bench rose from 1.087 to
+1.102 V (schematic runs of the operation, startup and loadstep benches at
+typical).
