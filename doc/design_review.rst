@@ -217,3 +217,30 @@ Review of the revised plan
      - An NMOS holds VOUT at VSS while the pass device is off, which also
        empties the rail when EN is low.
      - startup rows, and the enable-low phase of the operation bench.
+
+Load steps
+----------
+
+The first whole operating cycle showed a fault that no review had raised.
+The fix adds a path to the regulator, so it is kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At 1.5 V EMF a 100 to 200 uA load step in 10 ns took VOUT to
+       0.976 V, and a 0 to 200 uA step to 0.57 V with PG still high under
+       1.00 V. The amplifier output slews at about 0.25 V/us into its
+       compensation, so the pass device follows only after about 0.6 us.
+     - serious
+     - The regulator's low comparator, tripping about 30 mV under
+       regulation, pulls the pass gate directly and hands the load over to
+       the amplifier output.
+     - load_step_undershoot row (loadstep bench, VOUT at least 1.00 V), and
+       the operation bench's check of PG against VOUT over a whole cycle.
