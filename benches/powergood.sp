@@ -59,7 +59,9 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 * At 200 uA VRECT starts high, and the load drains the surplus within a
 * microsecond. With no load it starts at 1.3 V, where the regulator's
 * amplifier still has headroom at slow_cold. The settling time covers the
-* field's first error at every corner.
+* field's first error at every corner. The amplifier output starts at its
+* level for the load, without which the operating point fails at slow_cold
+* with no load and the fallback leaves both flags low.
 .ic v(target)={vstart} v(turn)=0 v(integral)={emf0} v(sense)={vstart}
 + v(vrect)={vrect0} v(vout)={vstart}
 + v(xdut.xharvester.xrectifier.vl1)=0.67 v(xdut.xharvester.xrectifier.vl2)={vrect0-0.63}
@@ -67,6 +69,7 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 + v(xdut.xcore.xpowergood.good)={vrect0} v(xdut.xcore.xpowergood.pg_bar)=0 v(xdut.xcore.xpowergood.kill)=0
 + v(xdut.xcore.xpowergood.pg_supply)={vstart} v(pg)={vstart}
 + v(xdut.xcore.xbias.uv_bar)=0 v(xdut.xcore.xbias.start_bar)=0
++ v(xdut.xcore.xregulator.amp_out)={iload > 0 ? 1.0 : 0.75}
 
 * The operating point often fails when the coil pins and the IVC logic are
 * left to find their own levels, and the transient fallback that follows

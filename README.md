@@ -35,42 +35,49 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 ## Results
 
-Figures come from `signoff run signoff/guevolt.toml` on the schematic
-(transistors with junction areas and estimated wire loads), at the typical
-corner and the worst of slow_cold and fast_hot. The rectifier is not drawn yet, so no figure
-below is extracted. Every row that is not met stands in signoff/pending with
-its reason, which CI prints.
+Figures come from the schematic (transistors with junction areas and
+estimated wire loads), at the typical corner and the worst of slow_cold and
+fast_hot. The rectifier is not drawn yet, so no figure below is extracted.
+Every row that is not met stands in signoff/pending with its reason, which
+CI prints. The rectifier, harvester and model rows come from the last whole
+sign-off run (`make test`), whose circuits this code keeps. Every other
+figure comes from `signoff sim signoff/guevolt.toml BENCH` runs of this code
+at every corner of its rows, with trapezoidal integration.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
 | efficiency | at least 55 % | 78.5 % | 73.4 % (fast_hot) | 1.5 V EMF, 230 uA | schematic, rectifier bench |
 | harvester_efficiency | at least 55 % | 78.2 % | 73.4 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | schematic, harvester bench |
 | model_agreement | at most 5 % | 1.1 % | 1.3 % (slow_cold) | VRECT at 1.5 V EMF, 230 uA | model against schematic |
-| rail | at most 2 % | 0.50 % | 66.7 % (slow_cold), missed | 1.5 V EMF, 200 uA | schematic, regulation bench |
-| rail_mismatch | at most 2 % | | 1.36 % (sample 9 of 10) | 1.5 V EMF, 200 uA | schematic, regulation bench |
-| dropout | at most 2 % | no true operating point at 200 uA, missed | 2.37 % (slow_cold, no load) | VRECT 1.7 V, 200 uA | schematic, loop bench |
-| phase_margin | at least 45 degrees | 62.3 degrees (no load) | no operating point at slow_cold, 200 uA, missed | VRECT 1.7 and 3.0 V | schematic, loop bench |
-| function | at most 2 % | 1.67 % | 83.6 % (slow_cold), missed | 1.5 and 4 V EMF, 0 and 200 uA | schematic, sequence bench |
-| quiescent | at most 30 uA | 27.3 uA | | 1.5 V EMF, no load | schematic, quiescent bench |
-| clamp | at most 3.0 V | 2.76 V | not measured at slow_cold and fast_hot | 4 V EMF, no load | schematic, clamp bench |
-| hv_stress | at most 3.3 V | 2.90 V | not measured at slow_cold and fast_hot | 4 V EMF, no load | schematic, clamp bench |
-| pg_delay | at most 20 us | 4.8 us | 8.8 us (slow_cold) | 1.5 V EMF, 100 uA | schematic, startup bench |
-| pg_early | at most 0.3 V | 0.035 V | 0.050 V (slow_cold) | 1.5 and 4 V EMF, 100 uA | schematic, startup bench |
-| startup_ramp | at most 20 us | 18.8 us | no PG within 21 us (slow_cold), missed | 20 us field ramp to 1.5 V EMF | schematic, slowstart bench |
-| pg_rise, pg_hysteresis | 1.10 to 1.18 V, 20 to 40 mV | | missed, see below | | schematic, powergood bench |
-| pg_field_loss | at most 0.3 V | 0.00005 V | | 0.7 and 1.2 us loss at 200 uA | schematic, fieldloss bench |
-| startup_full_load | at most 20 us | 5.4 us | 19.5 us (slow_cold) | 1.5 V EMF, 200 uA | schematic, startup bench |
-| bias_startup | at most 3 us | 2.39 us | 2.50 us (slow_cold) | VRECT ramp at field-on | schematic, bias bench |
+| rail | at most 2 % | 0.15 % | 0.91 % (slow_cold) | 1.5 V EMF, 200 uA | schematic, regulation bench |
+| rail_mismatch | at most 2 % | | 1.09 % (sample 4 of 10) | 1.5 V EMF, 200 uA | schematic, regulation bench |
+| dropout | at most 2 % | 0.40 % | 0.48 % (slow_cold) | VRECT 1.7 V, 200 uA | schematic, loop bench |
+| phase_margin | at least 45 degrees | 62.4 degrees | 61.7 degrees (fast_hot, no load) | VRECT 1.7 and 3.0 V, 0 and 200 uA | schematic, loop bench |
+| function | at most 2 % | 1.12 % | 2.74 % (slow_cold), missed | 1.5 and 4 V EMF, 0 and 200 uA | schematic, sequence bench |
+| function_typical | no missed check | none | | full operating cycle | schematic, operation bench |
+| quiescent | at most 30 uA | 27.9 uA | | 1.5 V EMF, no load | schematic, quiescent bench |
+| clamp | at most 3.0 V | 2.76 V | 2.87 V (slow_cold) | 4 V EMF, no load | schematic, clamp bench (regulator before its undershoot path) |
+| hv_stress | at most 3.3 V | 2.90 V | 3.11 V (slow_cold) | 4 V EMF field-on | schematic, clamp bench (as above) |
+| pg_delay | at most 20 us | 2.9 us | 5.0 us (slow_cold) | 1.5 V EMF, 100 uA | schematic, startup bench |
+| pg_early | at most 0.3 V | 0.036 V | 0.050 V (slow_cold) | 1.5 and 4 V EMF, 100 uA | schematic, startup bench |
+| startup_ramp | at most 20 us | 16.9 us | 20.5 us (slow_cold), missed | 20 us field ramp to 1.5 V EMF | schematic, slowstart bench |
+| startup_full_load | at most 20 us | 3.1 us | 5.5 us (slow_cold) | 1.5 V EMF, 200 uA | schematic, startup bench |
+| startup_full_load_rail | at most 2 % | 0.50 % | 0.56 % (slow_cold) | end of the 20 us start-up | schematic, startup bench |
+| pg_field_loss | at most 0.3 V | 0.0002 V | 1.00 V (slow_cold), missed | 0.7 and 1.2 us loss at 200 uA | schematic, fieldloss bench |
+| pg_field_loss_return | at least 1.10 V | 1.18 V | 1.18 V (slow_cold) | as above | schematic, fieldloss bench |
+| pg_field_loss_recovery | at most 2 % | 0.63 % | 3.01 % (fast_hot), missed | 5 us after the field returns | schematic, fieldloss bench |
+| vout_peak | at most 1.32 V | 1.324 V, missed | 1.413 V (fast_hot), missed | 4 V EMF field-on, return and release | schematic, overshoot bench |
+| load_step_undershoot | at least 1.00 V | 1.102 V | 1.060 V (slow_cold) | 10 ns steps to 200 uA | schematic, loadstep bench |
+| bias_startup | at most 3 us | 2.39 us | 2.50 us (slow_cold) | VRECT ramp at field-on | schematic, bias bench (last whole run) |
 
-The whole-chain power-good bench gives no trip in most of its runs, so the
-threshold rows are open. The detector on its own (detector bench, bench-driven
-rails) reads a rising trip of 1.138 to 1.147 V and 30.1 to 32.4 mV of
-hysteresis over the three corners, and 1.131 to 1.176 V over ten mismatch
-samples at typical. At slow_cold the regulator starves with the bias cell's
-0.49 uA unit, which misses the rail, dropout, function, start-up ramp and
-field-loss recovery rows there. Every figure above is from the first whole
-sign-off run of this code, except pg_early, which is from a run of the
-startup bench after its early-PG window was corrected.
+The power-good rows are listed in signoff/pending with their figures. The
+rising trip is met at every corner (1.151 to 1.167 V at 200 uA), but at
+200 uA VOUT falls through the falling trip too fast once the regulator's
+throttle cuts the pass device, so the hysteresis reads high, and at
+slow_cold with no load the rising trip is read on a fast restart (design
+review R18). The detector alone (detector bench, bench-driven rails) reads a
+rising trip of 1.140 to 1.148 V and 31 to 35 mV of hysteresis over the three
+corners.
 
 ## Building and testing
 
