@@ -28,6 +28,11 @@ renable ens en 1k
 vload vout nload 0
 bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 
+* Tighter absolute tolerances for this deck: without them some strong or
+* loaded runs stop with "timestep too small" at node emf under trapezoidal
+* integration.
+.option abstol=1e-10 chgtol=1e-15
+
 * The chip starts discharged: the operating point has the field off.
 .tran 0.5n {tstop}
 .save v(la) v(lb) v(vrect) v(vout) v(pg)

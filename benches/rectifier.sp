@@ -34,6 +34,11 @@ xcstore8 vrect 0 cap_cmim w=129.1u l=129.1u
 vload vrect nload 0
 bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)*min(1, max(0, 1+(time-tload)/100n))'
 
+* Tighter absolute tolerances for this deck: without them some strong or
+* loaded runs stop with "timestep too small" at node emf under trapezoidal
+* integration.
+.option abstol=1e-10 chgtol=1e-15
+
 .tran 0.5n {tstop}
 .save v(vrect) v(la) v(lb) i(vpa) i(vpb) i(vdrv) i(vload) v(xdut.vl1) v(xdut.vl2)
 

@@ -689,3 +689,17 @@ run at typical then counted no missed check, PG came at 2.93 us, and the
 lowest VOUT after a load step on the loadstep bench rose from 1.087 to
 1.102 V (schematic runs of the operation, startup and loadstep benches at
 typical).
+
+Trapezoidal runs stopped at node emf
+------------------------------------
+
+The first clean-clone CI run with trapezoidal integration stopped with
+"timestep too small" at node emf in two places that had completed before the
+regulator's last changes: the clamp run at slow_cold (8.2 us) and one of the
+model's fit runs (1.8 V EMF, 150 uA, typical). The overshoot bench had shown
+the same at slow_cold and fast_hot and completed once abstol 1e-10 and chgtol
+1e-15 were added to its deck. The clamp and rectifier decks now carry the
+same two options. With them, every clamp, rectifier and model run completed
+at the three corners (efficiency 78.56, 76.97 and 73.37 %, model agreement
+0.99, 1.22 and 0.44 %, VRECT at 4 V EMF 2.77, 2.88 and 2.74 V, signoff sim
+runs of those benches).
