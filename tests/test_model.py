@@ -3,7 +3,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from model import ngspice
+from model import agreement, ngspice
 from model.rectifier import Rectifier, fit
 
 LOG = """
@@ -109,6 +109,13 @@ class Fit(unittest.TestCase):
         points[2] = (1.6, 250e-6, float("nan"), 1e-3)
         with self.assertRaises(ValueError):
             fit(points)
+
+
+class Agreement(unittest.TestCase):
+    def test_predicted_point_is_not_fitted(self):
+        # The row compares a prediction, so its point must not be among the fit runs.
+        self.assertNotIn(agreement.CHECK_RUN, agreement.FIT_RUNS)
+        self.assertTrue(all(emf != agreement.CHECK_RUN[0] for emf, _ in agreement.FIT_RUNS))
 
 
 if __name__ == "__main__":
