@@ -703,3 +703,53 @@ same two options. With them, every clamp, rectifier and model run completed
 at the three corners (efficiency 78.56, 76.97 and 73.37 %, model agreement
 0.99, 1.22 and 0.44 %, VRECT at 4 V EMF 2.77, 2.88 and 2.74 V, signoff sim
 runs of those benches).
+
+Limiter too slow for a field step
+---------------------------------
+
+With the harvester alone at slow_cold, settled at 1.5 V EMF with 25 uA
+(VRECT 2.52 V), a step of the field to 4 V EMF within five cycles took
+VRECT to 3.270 V and LA to 3.51 V (hand run of the harvester deck with the
+step, schematic). The same step read 2.99 V at typical. The kick through CC
+only gives about 0.8 of the rail's rise, 0.3 to 0.4 V here, and MP (2 um by
+1 um) gave a few microamps at the overdrive that the step leaves it, so the
+clamp gate took about 300 ns to reach 1 V.
+
+Five sizings were tried on the same deck before one was kept.
+
+| MP | RG | CC | Step, slow_cold | Other finding |
+|---|---|---|---|---|
+| 8u/0.5u | 550 kOhm | 0.8 pF | 2.922 V | |
+| 20u/0.5u | 550 kOhm | 0.8 pF | 2.726 V | trip 2.08 V at fast_hot, 2.8 mA at VRECT 2.1 V |
+| 20u/0.5u | 55 kOhm | 0.8 pF | 2.935 V | LA 3.50 V at 4 V field-on, the kick decays in 55 ns |
+| 40u or 80u/0.5u | 28 or 14 kOhm | 0.8 pF | 2.93 to 2.97 V | relaxation cycles in the strong field |
+| 20u/0.5u | 55 kOhm | 0.33 pF | 2.891 V | bursts of the clamp in the strong field |
+
+MP is now 20 um by 0.5 um, RG 160 kOhm and CC 1.35 pF. The step then reads
+2.908, 2.534 and 2.354 V at slow_cold, typical and fast_hot (hand runs of the
+step deck), LA at 4 V field-on 3.13 V at slow_cold (harvester bench), and the
+clamp settles without bursts. In the clamp bench at slow_cold the stepped
+chip peaks at 2.855 V from a settled 2.519 V, LA at 3.078 V, and the largest
+terminal pair is 3.137 V, LA to VSS at field-on (signoff sim, schematic). The
+trip for 1 mA moved to 2.62, 2.40 and
+2.22 V (limiter bench), and the limiter draws 3.5 uA at VRECT 2.1 V at
+fast_hot, over the 2 uA that the plan budgets. The harvester efficiency at
+fast_hot stays at 73.3 %, because VRECT sits at 1.94 V there. The clamp
+bench now also steps a second chip from a settled weak field.
+
+IVC cells stop at low VRECT at slow_cold
+----------------------------------------
+
+Started at VRECT 1.3 V with 1.0 V EMF and 30 uA, the rectifier at slow_cold
+fell to 0.71 V within 12 us, and at 1.1 V EMF it held 1.50 V (hand runs of
+the rectifier deck, schematic). A doubler whose cells keep running should
+give about 1.5 V at 1.0 V EMF, so the cells stop somewhere between VRECT 1.3
+and 1.5 V there, as design review R25 says. As a first attempt, a PMOS beside
+SW12 (10 um by 0.4 um, gate on OFFD) and an NMOS beside SW22 (5 um by
+0.45 um, gate on POFFG) made each level switch a transmission gate. VRECT
+then fell to 0.78 V at 1.0 V EMF and held 1.50 V at 1.1 V EMF, no change, so
+they were not kept. The waveform of that run shows why. Both NOR and NAND
+pairs toggle down to VRECT 0.85 V, and G1 and G2 reach their levels, but LA
+falls to -0.5 V on every cycle, so M1 conducts as a diode before its gate
+rises. The delay of the sense and the pair at a low VRECT is the likely
+cause, and it was not measured. The row that depends on it stays open.
