@@ -6,7 +6,7 @@ BUILT := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(BUILT:cells/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist unit run test clean
+.PHONY: all deps netlist unit run test crossings clean
 all: netlist
 
 # Python packages, taken from the system where it has them
@@ -40,6 +40,16 @@ test: unit netlist
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's shortest bench at the corners that CI leaves out, four at a time
+CROSSINGS := slow_hot fast_cold slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES := rectifier limiter bias regulator detector
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || echo FAILED $$bench $$corner"; \
+	done; done | xargs -P 4 -I{} sh -c '{}'
+	@cat build/crossings/*.log | grep -v '^Not a sign-off'
 
 clean:
 	rm -rf build
