@@ -493,12 +493,12 @@ C {sg13g2_pr/cap_cmim.sym} 5400 420 0 0 {name=CTR w=40u l=40u m=1 model=cap_cmim
 C {lab_pin.sym} 5400 390 0 0 {name=lx5400_9 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 5400 450 0 0 {name=lx5400_10 sig_type=std_logic lab=REL}
 T {2.4 pF, 5 uA into REL at 2 V/us on VOUT} 5460 410 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 600 0 0 {name=MTR3 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 600 0 0 {name=MTR3 w=80u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 570 0 1 {name=lx5400_11 sig_type=std_logic lab=PULLUP}
 C {lab_pin.sym} 5380 600 0 0 {name=lx5400_12 sig_type=std_logic lab=REL}
 C {lab_pin.sym} 5420 630 0 1 {name=lx5400_13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5420 600 0 1 {name=lx5400_14 sig_type=std_logic lab=VSS}
-T {40 x REL, 0.12 uA standing} 5460 590 0 0 0.2 0.2 {layer=4}
+T {80 x REL, 0.24 uA at rest} 5460 590 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 780 0 0 {name=MTP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 810 0 1 {name=lx5400_15 sig_type=std_logic lab=PULLUP}
 C {lab_pin.sym} 5380 780 0 0 {name=lx5400_16 sig_type=std_logic lab=PULLUP}
@@ -510,42 +510,10 @@ C {lab_pin.sym} 5420 990 0 1 {name=lx5400_19 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 5380 960 0 0 {name=lx5400_20 sig_type=std_logic lab=PULLUP}
 C {lab_pin.sym} 5420 930 0 1 {name=lx5400_21 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 5420 960 0 1 {name=lx5400_22 sig_type=std_logic lab=VRECT}
-T {lifts GATE within tens of ns of a load release, 0.24 uA standing} 5460 950 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1140 0 0 {name=MTR4 w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1110 0 1 {name=lx5400_23 sig_type=std_logic lab=AMP_OUT}
-C {lab_pin.sym} 5380 1140 0 0 {name=lx5400_24 sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5420 1170 0 1 {name=lx5400_25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 1140 0 1 {name=lx5400_26 sig_type=std_logic lab=VSS}
-T {takes AMP_OUT down with it, 0.12 uA standing} 5460 1130 0 0 0.2 0.2 {layer=4}
-T {load-step path} 5400 1320 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1380 0 0 {name=MTL1 w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1350 0 1 {name=lx5400_27 sig_type=std_logic lab=LSP}
-C {lab_pin.sym} 5380 1380 0 0 {name=lx5400_28 sig_type=std_logic lab=NREF}
-C {lab_pin.sym} 5420 1410 0 1 {name=lx5400_29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 1380 0 1 {name=lx5400_30 sig_type=std_logic lab=VSS}
-T {50 nA} 5460 1370 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 1560 0 0 {name=MTL2 w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 1590 0 1 {name=lx5400_31 sig_type=std_logic lab=LSP}
-C {lab_pin.sym} 5380 1560 0 0 {name=lx5400_32 sig_type=std_logic lab=LSP}
-C {lab_pin.sym} 5420 1530 0 1 {name=lx5400_33 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 5420 1560 0 1 {name=lx5400_34 sig_type=std_logic lab=VRECT}
-T {takes the current that CTL couples out} 5460 1550 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 5400 1740 0 0 {name=CTL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 5400 1710 0 0 {name=lx5400_35 sig_type=std_logic lab=VFB}
-C {lab_pin.sym} 5400 1770 0 0 {name=lx5400_36 sig_type=std_logic lab=LSP}
-T {2.4 pF} 5460 1730 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 1920 0 0 {name=MTL3 w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 1950 0 1 {name=lx5400_37 sig_type=std_logic lab=AMP_OUT}
-C {lab_pin.sym} 5380 1920 0 0 {name=lx5400_38 sig_type=std_logic lab=LSP}
-C {lab_pin.sym} 5420 1890 0 1 {name=lx5400_39 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 5420 1920 0 1 {name=lx5400_40 sig_type=std_logic lab=VRECT}
-T {2.5 x LSP, returns the 0.12 uA of MTR4} 5460 1910 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 5400 2100 0 0 {name=CW20 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5400 2070 0 0 {name=lw20a sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5400 2130 0 0 {name=lw20b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 2280 0 0 {name=CW21 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5400 2250 0 0 {name=lw21a sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5400 2310 0 0 {name=lw21b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 2460 0 0 {name=CW22 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5400 2430 0 0 {name=lw22a sig_type=std_logic lab=LSP}
-C {lab_pin.sym} 5400 2490 0 0 {name=lw22b sig_type=std_logic lab=VSS}
+T {lifts GATE within tens of ns of a load release, 0.48 uA at rest beside the gate floor} 5460 950 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 5400 1300 0 0 {name=CW20 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5400 1270 0 0 {name=lw20a sig_type=std_logic lab=REL}
+C {lab_pin.sym} 5400 1330 0 0 {name=lw20b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 1480 0 0 {name=CW21 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5400 1450 0 0 {name=lw21a sig_type=std_logic lab=PULLUP}
+C {lab_pin.sym} 5400 1510 0 0 {name=lw21b sig_type=std_logic lab=VSS}

@@ -753,3 +753,34 @@ pairs toggle down to VRECT 0.85 V, and G1 and G2 reach their levels, but LA
 falls to -0.5 V on every cycle, so M1 conducts as a diode before its gate
 rises. The delay of the sense and the pair at a low VRECT is the likely
 cause, and it was not measured. The row that depends on it stays open.
+
+Load release outran the amplifier
+---------------------------------
+
+A 200 uA to zero release in 10 ns lifts VOUT at 2 V/us, and the amplifier
+output first moves about 60 ns later at slow_cold, then falls at under
+1 V/us, while the pass gate follows it through the driver. On a scratch deck
+with the regulator and the bias cell on a switched rail source (hand runs,
+schematic) the release peaked at 1.495 V at slow_cold. A capacitor from VOUT
+into a diode-connected NMOS biased at 3 nA now mirrors the edge's current,
+eighty times larger, into a PMOS mirror that lifts the pass gate. It draws
+0.48 uA at rest, beside the 1 uA gate floor.
+
+| Paths | Release peak, slow_cold | typical |
+|---|---|---|
+| none | 1.495 V | 1.301 V |
+| amplifier output only, 1 pF and ten times | 1.437 V | 1.295 V |
+| amplifier output only, 2.4 pF and twenty times | 1.379 V | |
+| pass gate only, forty times | 1.337 V | 1.297 V |
+| pass gate and amplifier output, forty times | 1.297 V | 1.286 V |
+
+The paths into the amplifier output were dropped again, although they gave
+the lowest peaks, because each leaves a standing current on that node that
+only a matched current from the other side cancels. In the field-loss bench
+MHOLD empties VOUT, the coupling capacitors then drive their diode nodes
+below VSS or above VRECT, and these recover at the bias current, over tens of
+microseconds. While one is off the other's current is unbalanced, and VOUT
+stood 5.2 % low 5 us after a 1.2 us loss at fast_hot (signoff sim). The path
+into the pass gate alone leaves no offset when it is off. With it at eighty
+times, the overshoot bench reads 1.262 V at slow_cold and 1.282 V at
+fast_hot, against 1.411 and 1.413 V (signoff sim, schematic).
