@@ -6,7 +6,7 @@ BUILT := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(BUILT:cells/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist unit run test clean
+.PHONY: all deps netlist layout unit run test clean
 all: netlist
 
 # Python packages, taken from the system where it has them
@@ -24,6 +24,17 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# rectifier layout: Magic draws it, then the rhigh layers that Magic leaves out are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/rectifier.gds
+build/layout/rectifier.gds: layout/rectifier.tcl layout/fix_rhigh.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/rectifier_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_KLAYOUT) layout/fix_rhigh.py build/layout/rectifier_magic.gds $@
+
 unit: deps
 	$(VENV)/bin/python -m unittest discover -s tests -t .
 
@@ -32,7 +43,7 @@ run: deps netlist
 	signoff sim signoff/guevolt.toml operation --corner typical
 
 # the CI check: own tests, sign-off of every configuration, then the open items
-test: unit netlist
+test: unit netlist layout
 	@for config in $(CONFIGS); do \
 	    started=$$(date +%s); \
 	    signoff run $$config || exit 1; \

@@ -22,17 +22,17 @@ C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 20 150 0 1 {name=l7 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=VRECT}
 T {0.18 V drop at 1.3 mA peak, 0.7 pF gate} 60 170 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CP1 w=129.1u l=129.1u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CP1 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l9 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 0 390 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {4 x 25 pF pump, 92 pF resonates the coil} 60 350 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CP2 w=129.1u l=129.1u m=1 model=cap_cmim spiceprefix=X}
+T {16 x 6.25 pF pump, 92 pF resonates the coil; a MIM may not exceed 5625 um2} 60 350 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CP2 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 510 0 0 {name=l11 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 0 570 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CP3 w=129.1u l=129.1u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CP3 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 690 0 0 {name=l13 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 0 750 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CP4 w=129.1u l=129.1u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CP4 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l15 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 0 930 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MSN1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -213,46 +213,39 @@ C {lab_pin.sym} 2080 0 0 0 {name=l142 sig_type=std_logic lab=VL2}
 C {lab_pin.sym} 2120 -30 0 1 {name=l143 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 2120 0 0 1 {name=l144 sig_type=std_logic lab=VDRV}
 T {replica, clamps VL2 near VDRV - |VTH|} 2160 -10 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=CW1 C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 0 {name=l145 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 2520 30 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {wire load} 2580 -10 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 2520 180 0 0 {name=CW2 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 150 0 0 {name=l147 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 2520 210 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 360 0 0 {name=CW3 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 330 0 0 {name=l149 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 2520 390 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 540 0 0 {name=CW4 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 510 0 0 {name=l151 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 2520 570 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 720 0 0 {name=CW5 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 690 0 0 {name=l153 sig_type=std_logic lab=VL1}
-C {lab_pin.sym} 2520 750 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 900 0 0 {name=CW6 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 870 0 0 {name=l155 sig_type=std_logic lab=VL2}
-C {lab_pin.sym} 2520 930 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 1080 0 0 {name=CW7 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 1050 0 0 {name=l157 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 2520 1110 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 0 0 0 {name=CW8 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 -30 0 0 {name=l159 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 2940 30 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 180 0 0 {name=CW9 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 150 0 0 {name=l161 sig_type=std_logic lab=OND}
-C {lab_pin.sym} 2940 210 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 360 0 0 {name=CW10 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 330 0 0 {name=l163 sig_type=std_logic lab=OFFD}
-C {lab_pin.sym} 2940 390 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 540 0 0 {name=CW11 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 510 0 0 {name=l165 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 2940 570 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 720 0 0 {name=CW12 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 690 0 0 {name=l167 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 2940 750 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 900 0 0 {name=CW13 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 870 0 0 {name=l169 sig_type=std_logic lab=PONG}
-C {lab_pin.sym} 2940 930 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 1080 0 0 {name=CW14 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2940 1050 0 0 {name=l171 sig_type=std_logic lab=POFFG}
-C {lab_pin.sym} 2940 1110 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -880 360 0 0 {name=CP5 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -880 330 0 0 {name=lcp5a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -880 390 0 0 {name=lcp5b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -760 360 0 0 {name=CP6 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -760 330 0 0 {name=lcp6a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -760 390 0 0 {name=lcp6b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -640 360 0 0 {name=CP7 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -640 330 0 0 {name=lcp7a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -640 390 0 0 {name=lcp7b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -880 540 0 0 {name=CP8 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -880 510 0 0 {name=lcp8a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -880 570 0 0 {name=lcp8b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -760 540 0 0 {name=CP9 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -760 510 0 0 {name=lcp9a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -760 570 0 0 {name=lcp9b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -640 540 0 0 {name=CP10 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -640 510 0 0 {name=lcp10a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -640 570 0 0 {name=lcp10b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -880 720 0 0 {name=CP11 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -880 690 0 0 {name=lcp11a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -880 750 0 0 {name=lcp11b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -760 720 0 0 {name=CP12 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -760 690 0 0 {name=lcp12a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -760 750 0 0 {name=lcp12b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -640 720 0 0 {name=CP13 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -640 690 0 0 {name=lcp13a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -640 750 0 0 {name=lcp13b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -880 900 0 0 {name=CP14 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -880 870 0 0 {name=lcp14a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -880 930 0 0 {name=lcp14b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -760 900 0 0 {name=CP15 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -760 870 0 0 {name=lcp15a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -760 930 0 0 {name=lcp15b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -640 900 0 0 {name=CP16 w=64.55u l=64.55u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -640 870 0 0 {name=lcp16a sig_type=std_logic lab=LB}
+C {lab_pin.sym} -640 930 0 0 {name=lcp16b sig_type=std_logic lab=VSS}
