@@ -140,18 +140,23 @@ proc smallfet {row name type w l nf x y drain gate source body} {
     lappend pins($row) [list up $body $xr $y]
 }
 
-# Place a row of small devices from x0 rightwards, centred on y.
+# Place a row of small devices from x0 rightwards, centred on y. The gaps
+# between devices hold two slots each for Metal4 links between the channels.
 # Returns the x of its right edge.
 proc fetrow {row x0 y devices} {
-    set gap 1.2
+    global slots
+    set gap 1.8
     set x $x0
+    set slots($row) {}
     foreach device $devices {
         lassign $device name type w l nf drain gate source body
         set hw [fet_halfwidth $type $l $nf]
         set x [expr {$x + $hw}]
         smallfet $row $name $type $w $l $nf $x $y $drain $gate $source $body
         set x [expr {$x + $hw + $gap}]
+        lappend slots($row) [expr {$x - $gap / 2.0 - 0.3}] [expr {$x - $gap / 2.0 + 0.3}]
     }
+    set slots($row) [lrange $slots($row) 0 end-2]
     return [expr {$x - $gap}]
 }
 
@@ -168,7 +173,7 @@ proc rowheight {devices} {
 #
 # Upper tracks start at yup and go up, lower tracks start at ylo and go down,
 # 0.6 um apart on Metal3. A net with pins in both channels is linked by a
-# Metal4 line past the right end of the row. Exits, {net channel} each, get a
+# Metal4 line in a gap of the row. Exits, {net channel} each, get a
 # track end past either end of the row; the caller draws their Metal4 lines
 # with exitline. route returns a dict of the exits' x (left,NET and
 # right,NET), the track heights (channel,NET) and the top track (top).
@@ -205,16 +210,37 @@ proc route {row xleft xright yup ylo exits_left exits_right} {
         lassign $pin channel net x
         lappend reach($channel,$net) $x
     }
+    # Links go in the free slot nearest the middle of their net's pins, so
+    # that logic nets stay short; the rest go past the right end.
+    global slots
+    set free $slots($row)
     set xlink [expr {$xright + 1.0}]
     foreach net $tracks(down) {
-        if {[lsearch -exact $tracks(up) $net] >= 0} {
-            line4 $xlink $ytrack(down,$net) $ytrack(up,$net)
-            cut via3 $xlink $ytrack(down,$net)
-            cut via3 $xlink $ytrack(up,$net)
-            lappend reach(down,$net) $xlink
-            lappend reach(up,$net) $xlink
+        if {[lsearch -exact $tracks(up) $net] < 0} {
+            continue
+        }
+        set xs [concat $reach(up,$net) $reach(down,$net)]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best -1
+        set index 0
+        foreach slot $free {
+            if {$best < 0 || abs($slot - $centre) < abs([lindex $free $best] - $centre)} {
+                set best $index
+            }
+            incr index
+        }
+        if {$best >= 0 && abs([lindex $free $best] - $centre) < abs($xlink - $centre)} {
+            set x [lindex $free $best]
+            set free [lreplace $free $best $best]
+        } else {
+            set x $xlink
             set xlink [expr {$xlink + $pitch}]
         }
+        line4 $x $ytrack(down,$net) $ytrack(up,$net)
+        cut via3 $x $ytrack(down,$net)
+        cut via3 $x $ytrack(up,$net)
+        lappend reach(down,$net) $x
+        lappend reach(up,$net) $x
     }
     set xexit [expr {$xlink + 0.4}]
     foreach exit $exits_right {
@@ -365,42 +391,45 @@ proc rhigh {name l x y} {
     return [list [expr {$y + $end}] [expr {$y - $end}]]
 }
 
-# IVC cell N: drives M1 between VL1 and VSS
+# IVC cell N: drives M1 between VL1 and VSS. The switches sit at the left
+# end, next to the gate exit, and the LA sense inverters at the right end,
+# next to the LA exit.
 set cellN {
-    {MSN1 nmos 4   0.45 1 SNB LA   VSS  VSS}
-    {MSP1 pmos 0.5 2    1 SNB LA   VDRV VDRV}
+    {SW11 nmos 5   0.45 2 G1  OFFD VSS  VSS}
+    {SW12 nmos 5   0.45 2 VL1 OND  G1   VSS}
+    {MR1  nmos 2   0.45 1 VL1 VL1  VSS  VSS}
+    {MNB2 nmos 1   0.45 1 OFFD OND VSS  VSS}
+    {MPB2 pmos 4   0.4  1 OFFD OND NB   VDRV}
+    {MPB1 pmos 4   0.4  1 NB  SNB  VDRV VDRV}
+    {MNB1 nmos 1   0.45 1 OFFD SNB VSS  VSS}
+    {MNA2 nmos 1   0.45 1 OND OFFD VSS  VSS}
+    {MPA2 pmos 4   0.4  1 OND OFFD NA   VDRV}
+    {MPA1 pmos 4   0.4  1 NA  SN   VDRV VDRV}
+    {MNA1 nmos 1   0.45 1 OND SN   VSS  VSS}
     {MSN2 nmos 1   0.45 1 SN  SNB  VSS  VSS}
     {MSP2 pmos 2   0.4  1 SN  SNB  VDRV VDRV}
-    {MNA1 nmos 1   0.45 1 OND SN   VSS  VSS}
-    {MNA2 nmos 1   0.45 1 OND OFFD VSS  VSS}
-    {MPA1 pmos 4   0.4  1 NA  SN   VDRV VDRV}
-    {MPA2 pmos 4   0.4  1 OND OFFD NA   VDRV}
-    {MNB1 nmos 1   0.45 1 OFFD SNB VSS  VSS}
-    {MNB2 nmos 1   0.45 1 OFFD OND VSS  VSS}
-    {MPB1 pmos 4   0.4  1 NB  SNB  VDRV VDRV}
-    {MPB2 pmos 4   0.4  1 OFFD OND NB   VDRV}
-    {SW12 nmos 5   0.45 2 VL1 OND  G1   VSS}
-    {SW11 nmos 5   0.45 2 G1  OFFD VSS  VSS}
-    {MR1  nmos 2   0.45 1 VL1 VL1  VSS  VSS}
+    {MSN1 nmos 4   0.45 1 SNB LA   VSS  VSS}
+    {MSP1 pmos 0.5 2    1 SNB LA   VDRV VDRV}
 }
 
-# IVC cell P: drives M2 between VL2 and VDRV
+# IVC cell P: drives M2 between VL2 and VDRV, switches and LA sense at the
+# left end, next to both exits
 set cellP {
+    {SW21 pmos 10  0.4  2 G2  POFFG VDRV VDRV}
+    {SW22 pmos 10  0.4  2 VL2 PONG G2   VDRV}
+    {MR2  pmos 4   0.45 1 VL2 VL2  VDRV VDRV}
     {MSN3 nmos 0.5 3    1 SPB LA   VSS  VSS}
     {MSP3 pmos 8   0.4  1 SPB LA   VDRV VDRV}
     {MSN4 nmos 1   0.45 1 SP  SPB  VSS  VSS}
     {MSP4 pmos 2   0.4  1 SP  SPB  VDRV VDRV}
+    {MPC1 pmos 2   0.4  1 PONG SP  VDRV VDRV}
     {MNC1 nmos 2   0.45 1 PONG SP  NC   VSS}
     {MNC2 nmos 2   0.45 1 NC  POFFG VSS VSS}
-    {MPC1 pmos 2   0.4  1 PONG SP  VDRV VDRV}
     {MPC2 pmos 2   0.4  1 PONG POFFG VDRV VDRV}
-    {MND1 nmos 2   0.45 1 POFFG SPB ND  VSS}
-    {MND2 nmos 2   0.45 1 ND  PONG VSS  VSS}
-    {MPD1 pmos 2   0.4  1 POFFG SPB VDRV VDRV}
     {MPD2 pmos 2   0.4  1 POFFG PONG VDRV VDRV}
-    {SW21 pmos 10  0.4  2 G2  POFFG VDRV VDRV}
-    {SW22 pmos 10  0.4  2 VL2 PONG G2   VDRV}
-    {MR2  pmos 4   0.45 1 VL2 VL2  VDRV VDRV}
+    {MND2 nmos 2   0.45 1 ND  PONG VSS  VSS}
+    {MND1 nmos 2   0.45 1 POFFG SPB ND  VSS}
+    {MPD1 pmos 2   0.4  1 POFFG SPB VDRV VDRV}
 }
 
 # floorplan
