@@ -703,3 +703,61 @@ same two options. With them, every clamp, rectifier and model run completed
 at the three corners (efficiency 78.56, 76.97 and 73.37 %, model agreement
 0.99, 1.22 and 0.44 %, VRECT at 4 V EMF 2.77, 2.88 and 2.74 V, signoff sim
 runs of those benches).
+
+Pump capacitor over the MIM area limit
+--------------------------------------
+
+The first rectifier GDS drew the pump capacitor as the schematic's four
+129.1 um squares. Magic's generator stops at 30 um unless its limits are
+cleared, and with them cleared it drew the squares, but the kit's KLayout
+deck refused all four (MIM.g, at most 5625 um2 for one MIM device). Each
+square is now four MIMs of 64.55 um, sixteen in all on one Metal5 plane with
+the same total area (66,667 um2), and the schematic has the same sixteen
+instances. CS1 (50 um) and CS2 (70 um) are under the limit and stay single.
+
+Generator traps in the first rectifier DRC
+------------------------------------------
+
+The first DRC of the drawn rectifier (signoff run on the rectifier
+configuration, drc only) counted 90 M1.d, 28 V2.c1, 16 M1.b and 8 M2.b
+errors besides the MIM.g ones above. Each came from a generator detail:
+
+- With `viagate 0` the gate heads of M1 and M2 are bare Metal1 pads of
+  0.36 by 0.16 um, under the Metal1 minimum area. The bottom heads are now
+  joined by a Metal1 bar, as the top ones already were.
+- The Metal2 strips of an hv PMOS with 0.4 um gates stop 0.135 um inside the
+  finger, against 0.03 um for the NMOS, so the cuts placed for the NMOS
+  broke the Via2 end cap. Every cut is now placed for the shorter strip.
+- `viagr 80` widens the ring's Metal1 under its via row but stops short of
+  the corners, which leaves a 0.12 um notch. The widening is now drawn on
+  to the corners.
+- The 0.5 um fingers (MSP1, MSN3) have Metal2 strips under the minimum area,
+  and lengthening them brought them 0.2 um from the wide gate pads of their
+  long gates. The drain strip is now widened outwards and the source strip
+  joined to the ring's bar, which is its own net.
+
+After these the layout was DRC clean and matched the schematic at the first
+LVS.
+
+Extracted rectifier stalled at slow_cold
+----------------------------------------
+
+First attempt. The first layout that passed DRC and LVS gave an extracted
+efficiency of 74.55 % at typical and 67.81 % at fast_hot, and stalled in
+diode mode at slow_cold with VRECT at 1.05 V and 41.28 % (signoff run on the
+rectifier configuration). The schematic without its wire-load estimates gave
+79.14 % at typical and 78.04 % at slow_cold (signoff sim --schematic). Hand
+runs of the slow_cold deck on edited extracted netlists placed the cause.
+Without the coupling from LA to VRECT and VSS (180 fF, mostly the
+interleaved source and drain strips of M1 and M2) it still stalled at
+41.26 %, and without any wiring capacitance it reached 81.40 %. The logic
+nets carried 27 to 32 fF each, against the 3 to 5 fF that the schematic had
+assumed, because every net that joins a gate to a drain crossed the whole
+row to a link at its right end. At low VDRV the 1 um logic could not move
+that in a carrier half-cycle, so the IVC cells never woke up.
+
+Second attempt. The links between the two channels now sit in the gaps of
+the row nearest their pins, the switches sit next to their gate exits and
+the sense inverters next to the LA exit. The logic nets came down to 7 to
+25 fF, and the extracted efficiency rose to 77.32 % at typical and 78.02 %
+at slow_cold (signoff sim on the rectifier configuration).
