@@ -6,7 +6,7 @@ BUILT := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(BUILT:cells/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist layout unit run test clean
+.PHONY: all deps netlist layout plot unit run test clean
 all: netlist
 
 # Python packages, taken from the system where it has them
@@ -34,6 +34,10 @@ build/layout/rectifier.gds: layout/rectifier.tcl layout/fix_rhigh.py
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/rectifier_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KLAYOUT) layout/fix_rhigh.py build/layout/rectifier_magic.gds $@
+
+# picture of the layout for the README (committed)
+plot: build/layout/rectifier.gds
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/rectifier.gds doc/rectifier_layout.png
 
 unit: deps
 	$(VENV)/bin/python -m unittest discover -s tests -t .

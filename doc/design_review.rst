@@ -244,3 +244,32 @@ The fix adds a path to the regulator, so it is kept here in the same form.
        the amplifier output.
      - load_step_undershoot row (loadstep bench, VOUT at least 1.00 V), and
        the operation bench's check of PG against VOUT over a whole cycle.
+
+Drawn rectifier
+---------------
+
+The second review round raised one finding on the layout flow, which is
+kept here with the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - Once the rectifier has its layout key, every row simulates the netlist
+       extracted from its GDS. The IVC drive fault patched only the
+       schematic and rebuilt only netlists, so the extracted rectifier was
+       unchanged and the fault would no longer be caught. No GDS is
+       committed, so the layout fault needs its GDS rebuilt too.
+     - serious
+     - `make layout` runs the Magic script and the rhigh step, and
+       `make test` builds it before sign-off. The IVC drive fault swaps the
+       same two gate nets in the layout script and rebuilds netlists and
+       layout, and the n-well fault's build runs `make layout`.
+     - faults check of the guevolt configuration (efficiency) and of the
+       rectifier configuration (lvs).

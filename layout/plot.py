@@ -7,7 +7,9 @@ and cut layers are hidden so that the devices and wiring stay readable.
 """
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -26,7 +28,7 @@ SHOWN = {
 }
 
 
-def main(source, target, width=1600):
+def main(source, target, width=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -52,7 +54,20 @@ def main(source, target, width=1600):
     box = layout.top_cell().dbbox()
     height = int(width * box.height() / box.width()) + 1
     view.save_image(target, width, height)
+    label(target, f"made by layout/plot.py from {source}")
     print(f"plot: wrote {target} ({width} x {height})")
+
+
+def label(target, text):
+    """Put a tEXt chunk naming the generator right after the PNG header."""
+    with open(target, "rb") as handle:
+        data = handle.read()
+    body = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xffffffff)
+    header_end = 8 + 25  # signature and IHDR
+    with open(target, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 if __name__ == "__main__":

@@ -37,16 +37,17 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 Figures come from the schematic (transistors with junction areas and
 estimated wire loads), at the typical corner and the worst of slow_cold and
-fast_hot. The rectifier is not drawn yet, so no figure below is extracted.
-Every row that is not met stands in signoff/pending with its reason, which
-CI prints. The rectifier, harvester and model rows come from the last whole
+fast_hot, except the efficiency row, which comes from the extracted
+rectifier. Every other row was run before the rectifier's layout key was in
+place, so it simulated the rectifier's schematic. Every row that is not met
+stands in signoff/pending with its reason, which CI prints. The rectifier, harvester and model rows come from the last whole
 sign-off run (`make test`), whose circuits this code keeps. Every other
 figure comes from `signoff sim signoff/guevolt.toml BENCH` runs of this code
 at every corner of its rows, with trapezoidal integration.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 78.5 % | 73.4 % (fast_hot) | 1.5 V EMF, 230 uA | schematic, rectifier bench |
+| efficiency | at least 55 % | 77.3 % | 71.8 % (fast_hot) | 1.5 V EMF, 230 uA | extracted, rectifier bench (signoff run on the rectifier configuration) |
 | harvester_efficiency | at least 55 % | 78.2 % | 73.4 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | schematic, harvester bench |
 | model_agreement | at most 5 % | 1.1 % | 1.3 % (slow_cold) | VRECT at 1.5 V EMF, 230 uA | model against schematic |
 | rail | at most 2 % | 0.15 % | 0.91 % (slow_cold) | 1.5 V EMF, 200 uA | schematic, regulation bench |
@@ -79,6 +80,33 @@ review R18). The detector alone (detector bench, bench-driven rails) reads a
 rising trip of 1.140 to 1.148 V and 31 to 35 mV of hysteresis over the three
 corners.
 
+## Rectifier layout
+
+The rectifier is drawn in Magic Tcl with the kit's generators
+(layout/rectifier.tcl), and `make layout` writes build/layout/rectifier.gds
+after a KLayout step (layout/fix_rhigh.py) adds the two rhigh layers that
+Magic leaves out. The pump capacitor stands to the right as sixteen 64.55 um
+MIMs, because one MIM may not exceed 5625 um2. M1 and M2 sit side by side
+under one LA bus on Metal3, with M2's n-well on VRECT, and each IVC cell's
+small devices form a row over its switch, wired through Metal3 tracks above
+and below the row. The level stores and refill resistors stand over the
+rows. All other blocks are still simulated from their schematics.
+
+![Rectifier layout](doc/rectifier_layout.png)
+
+The picture is made by layout/plot.py from the GDS. The drawn rectifier is
+DRC and LVS clean, and its extracted netlist (capacitance only) is what
+every bench simulates. Efficiency at 1.5 V EMF and 230 uA, extracted from
+the last signoff run of the rectifier configuration, against the schematic
+with its wire-load estimates from the last signoff sim runs before the
+layout:
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| typical | 77.3 % | 78.6 % |
+| slow_cold | 78.0 % | 77.0 % |
+| fast_hot | 71.8 % | 73.4 % |
+
 ## Building and testing
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
@@ -88,7 +116,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
     make run      # the whole front end from the coil at typical, with its figures
-    make test     # unit tests, then signoff run on every configuration in signoff/
+    make layout   # the rectifier's GDS, from layout/rectifier.tcl
+    make test     # unit tests, netlists and layout, then signoff run on every configuration in signoff/
 
 Both install the Python packages of requirements.txt into build/venv first.
 `.ci/run` installs the system packages and calls `make test`. Schematics are
