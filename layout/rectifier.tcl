@@ -1,16 +1,4 @@
-# Guevolt rectifier layout, drawn with the IHP SG13G2 Magic generators
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rectifier.tcl
-# It writes build/layout/rectifier_magic.gds, which layout/fix_rhigh.py
-# completes into build/layout/rectifier.gds.
-#
-# Floorplan, from the bottom: the VSS rail, M1 and M2 side by side under one
-# LA bus, a row of small devices for each IVC cell (cell N over M1, cell P
-# over M2), then the level stores and refill resistors. The pump capacitor
-# stands to the right. Each row is wired by its own channel router: drains,
-# sources and bodies go up on Metal4 to Metal3 tracks above the row, gates go
-# down to tracks below it.
+# Guevolt rectifier layout (make layout; Magic writes build/layout/rectifier_magic.gds)
 
 cellname rename (UNNAMED) rectifier
 
@@ -433,6 +421,10 @@ set cellP {
 }
 
 # floorplan
+#
+# From the bottom: the VSS rail, M1 and M2 side by side under one LA bus, a
+# row of small devices for each IVC cell over its switch, then the level
+# stores and refill resistors. The pump capacitor stands to the right.
 set pitch 0.6
 set rail_bottom -12.0
 set rail_top -8.0
@@ -528,8 +520,8 @@ exitline $xd2 [dict get $routeP up,VDRV] $vdrv_y none
 rect m4 [expr {$xd - 0.5}] [expr {$vdrv_y - 0.5}] [expr {$xd2 + 0.5}] [expr {$vdrv_y + 0.5}]
 
 # pump capacitor: sixteen 64.55 um MIMs on one Metal5 plane, tops joined on
-# TopMetal1. One MIM may not exceed 5625 um2 (MIM.g), so each 129.1 um
-# square of the schematic's first cut is drawn as four.
+# TopMetal1. One MIM may not exceed 5625 um2 (MIM.g), so the 100 pF is split
+# sixteen ways.
 set cp_x0 [expr {max($xs2, $vrect_end) + 5.0}]
 set cp_size 64.55
 set cp_count 4
