@@ -734,7 +734,7 @@ errors besides the MIM.g ones above. Each came from a generator detail:
 - The 0.5 um fingers (MSP1, MSN3) have Metal2 strips under the minimum area,
   and lengthening them brought them 0.2 um from the wide gate pads of their
   long gates. The drain strip is now widened outwards and the source strip
-  joined to the ring's bar, which is its own net.
+  joined to the ring's bar, which carries the same net.
 
 After these the layout was DRC clean and matched the schematic at the first
 LVS.
@@ -759,5 +759,7 @@ that in a carrier half-cycle, so the IVC cells never woke up.
 Second attempt. The links between the two channels now sit in the gaps of
 the row nearest their pins, the switches sit next to their gate exits and
 the sense inverters next to the LA exit. The logic nets came down to 7 to
-25 fF, and the extracted efficiency rose to 77.32 % at typical and 78.02 %
-at slow_cold (signoff sim on the rectifier configuration).
+25 fF. The whole rectifier configuration then passed (signoff run), with an
+extracted efficiency of 77.32 % at typical, 78.02 % at slow_cold and
+71.76 % at fast_hot, against 78.56, 76.97 and 73.37 % for the schematic
+with its wire-load estimates.

@@ -37,9 +37,10 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 Figures come from the schematic (transistors with junction areas and
 estimated wire loads), at the typical corner and the worst of slow_cold and
-fast_hot, except the efficiency row, which comes from the extracted
-rectifier. Every other row was run before the rectifier's layout key was in
-place, so it simulated the rectifier's schematic. Every row that is not met
+fast_hot, except the efficiency and harvester_efficiency rows, which
+simulate the extracted rectifier. Every other row was run before the
+rectifier's layout key was in place, so it simulated the rectifier's
+schematic. Every row that is not met
 stands in signoff/pending with its reason, which CI prints. The rectifier, harvester and model rows come from the last whole
 sign-off run (`make test`), whose circuits this code keeps. Every other
 figure comes from `signoff sim signoff/guevolt.toml BENCH` runs of this code
@@ -48,7 +49,7 @@ at every corner of its rows, with trapezoidal integration.
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
 | efficiency | at least 55 % | 77.3 % | 71.8 % (fast_hot) | 1.5 V EMF, 230 uA | extracted, rectifier bench (signoff run on the rectifier configuration) |
-| harvester_efficiency | at least 55 % | 78.2 % | 73.4 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | schematic, harvester bench |
+| harvester_efficiency | at least 55 % | 77.2 % | 71.5 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | extracted rectifier and the limiter's schematic, harvester bench (signoff sim) |
 | model_agreement | at most 5 % | 1.1 % | 1.3 % (slow_cold) | VRECT at 1.5 V EMF, 230 uA | model against schematic |
 | rail | at most 2 % | 0.15 % | 0.91 % (slow_cold) | 1.5 V EMF, 200 uA | schematic, regulation bench |
 | rail_mismatch | at most 2 % | | 1.09 % (sample 4 of 10) | 1.5 V EMF, 200 uA | schematic, regulation bench |
