@@ -30,8 +30,10 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/rectifier.gds
 build/layout/rectifier.gds: layout/rectifier.tcl layout/fix_rhigh.py
 	@mkdir -p build/layout
+	@rm -f build/layout/rectifier_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; exit 1; }
 	@test -s build/layout/rectifier_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KLAYOUT) layout/fix_rhigh.py build/layout/rectifier_magic.gds $@
 
