@@ -272,4 +272,8 @@ kept here with the layout.
        same two gate nets in the layout script and rebuilds netlists and
        layout, and the n-well fault's build runs `make layout`.
      - faults check of the guevolt configuration (efficiency) and of the
-       rectifier configuration (lvs).
+       rectifier configuration (lvs). With the IVC drive patch in a copy of
+       the project, the extracted rectifier gave 62.79 % at typical,
+       51.60 % at slow_cold and 46.29 % at fast_hot (signoff sim of the
+       rectifier bench on the guevolt configuration), so the efficiency row
+       fails at two corners.
