@@ -148,6 +148,17 @@ proc fetrow {row x0 y devices} {
     return [expr {$x - $gap}]
 }
 
+proc gatenets {devices} {
+    set nets {}
+    foreach device $devices {
+        set gate [lindex $device 6]
+        if {[lsearch -exact $nets $gate] < 0} {
+            lappend nets $gate
+        }
+    }
+    return [llength $nets]
+}
+
 proc rowheight {devices} {
     set h 0
     foreach device $devices {
@@ -432,7 +443,7 @@ set bus_y 0.0
 
 # rows: lower channel above the gate bars, the row over it
 set lower_start 8.0
-set tracks_below 7
+set tracks_below [expr {max([gatenets $cellN], [gatenets $cellP])}]
 set ylo [expr {$lower_start + ($tracks_below - 1) * $pitch}]
 set heightN [rowheight $cellN]
 set heightP [rowheight $cellP]
