@@ -476,44 +476,3 @@ C {sg13g2_pr/cap_cmim.sym} 4680 1260 0 0 {name=CTRIP w=11.6u l=11.6u m=1 model=c
 C {lab_pin.sym} 4680 1230 0 0 {name=l299 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 4680 1290 0 0 {name=l300 sig_type=std_logic lab=LOW_DIODE}
 T {0.2 pF, a fast fall starves the trip mirror so the comparator decides early} 4740 1250 0 0 0.2 0.2 {layer=4}
-T {release path} 5400 0 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 60 0 0 {name=MTR1 w=0.5u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 90 0 1 {name=lx5400_1 sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5380 60 0 0 {name=lx5400_2 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 5420 30 0 1 {name=lx5400_3 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 5420 60 0 1 {name=lx5400_4 sig_type=std_logic lab=VRECT}
-T {3 nA, holds REL just under conduction} 5460 50 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 240 0 0 {name=MTR2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 210 0 1 {name=lx5400_5 sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5380 240 0 0 {name=lx5400_6 sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5420 270 0 1 {name=lx5400_7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 240 0 1 {name=lx5400_8 sig_type=std_logic lab=VSS}
-T {takes the current that CTR couples in} 5460 230 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 5400 420 0 0 {name=CTR w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 5400 390 0 0 {name=lx5400_9 sig_type=std_logic lab=VFB}
-C {lab_pin.sym} 5400 450 0 0 {name=lx5400_10 sig_type=std_logic lab=REL}
-T {2.4 pF, 5 uA into REL at 2 V/us on VOUT} 5460 410 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 600 0 0 {name=MTR3 w=80u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 570 0 1 {name=lx5400_11 sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5380 600 0 0 {name=lx5400_12 sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5420 630 0 1 {name=lx5400_13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 600 0 1 {name=lx5400_14 sig_type=std_logic lab=VSS}
-T {80 x REL, 0.24 uA at rest} 5460 590 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 780 0 0 {name=MTP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 810 0 1 {name=lx5400_15 sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5380 780 0 0 {name=lx5400_16 sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5420 750 0 1 {name=lx5400_17 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 5420 780 0 1 {name=lx5400_18 sig_type=std_logic lab=VRECT}
-T {fast diode} 5460 770 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 960 0 0 {name=MTP2 w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 990 0 1 {name=lx5400_19 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 5380 960 0 0 {name=lx5400_20 sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5420 930 0 1 {name=lx5400_21 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 5420 960 0 1 {name=lx5400_22 sig_type=std_logic lab=VRECT}
-T {lifts GATE within tens of ns of a load release, 0.48 uA at rest beside the gate floor} 5460 950 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 5400 1300 0 0 {name=CW20 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5400 1270 0 0 {name=lw20a sig_type=std_logic lab=REL}
-C {lab_pin.sym} 5400 1330 0 0 {name=lw20b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5400 1480 0 0 {name=CW21 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5400 1450 0 0 {name=lw21a sig_type=std_logic lab=PULLUP}
-C {lab_pin.sym} 5400 1510 0 0 {name=lw21b sig_type=std_logic lab=VSS}

@@ -761,10 +761,12 @@ A 200 uA to zero release in 10 ns lifts VOUT at 2 V/us, and the amplifier
 output first moves about 60 ns later at slow_cold, then falls at under
 1 V/us, while the pass gate follows it through the driver. On a scratch deck
 with the regulator and the bias cell on a switched rail source (hand runs,
-schematic) the release peaked at 1.495 V at slow_cold. A capacitor from VOUT
-into a diode-connected NMOS biased at 3 nA now mirrors the edge's current,
-eighty times larger, into a PMOS mirror that lifts the pass gate. It draws
-0.48 uA at rest, beside the 1 uA gate floor.
+schematic) the release peaked at 1.495 V at slow_cold. As a fourth attempt
+at the regulator's large signal, a capacitor from VOUT into a
+diode-connected NMOS biased at 3 nA mirrored the edge's current into a PMOS
+mirror that lifts the pass gate, into a sink on the amplifier output, or
+both, and a matching capacitor into a PMOS diode pushed the amplifier output
+up when VOUT fell.
 
 | Paths | Release peak, slow_cold | typical |
 |---|---|---|
@@ -774,16 +776,22 @@ eighty times larger, into a PMOS mirror that lifts the pass gate. It draws
 | pass gate only, forty times | 1.337 V | 1.297 V |
 | pass gate and amplifier output, forty times | 1.297 V | 1.286 V |
 
-The paths into the amplifier output were dropped again, although they gave
-the lowest peaks, because each leaves a standing current on that node that
-only a matched current from the other side cancels. In the field-loss bench
-MHOLD empties VOUT, the coupling capacitors then drive their diode nodes
-below VSS or above VRECT, and these recover at the bias current, over tens of
-microseconds. While one is off the other's current is unbalanced, and VOUT
-stood 5.2 % low 5 us after a 1.2 us loss at fast_hot (signoff sim). The path
-into the pass gate alone leaves no offset when it is off. With it at eighty
-times, the overshoot bench reads 1.262 V at slow_cold and 1.282 V at
-fast_hot, against 1.411 and 1.413 V (signoff sim, schematic).
+With both paths the overshoot bench read 1.254 V at slow_cold and 1.278 V at
+fast_hot, and with the pass-gate path alone at eighty times 1.262 and
+1.282 V, against 1.411 and 1.413 V (signoff sim, schematic), and the loop
+bench kept 55.9 to 74.0 degrees of margin. Neither was kept, for two reasons.
+The paths into the amplifier output leave standing currents on that node
+that only a matched current from the other side cancels. In the field-loss
+bench MHOLD empties VOUT, the coupling capacitors drive their diode nodes
+below VSS or above VRECT, and these recover at the bias current over tens of
+microseconds, so VOUT stood 5.2 % low 5 us after a 1.2 us loss at fast_hot.
+The pass-gate path alone brakes every rise of VOUT, the start ramp too,
+since a 1 V/us ramp couples 2.4 uA into the diode. PG then came at 7.06 us
+at typical instead of 2.9 us, VOUT crept to 2.1 % high by the end of the
+200 uA start-up while the slow amplifier output unwound, and in the
+slowstart bench at slow_cold PG did not come within the run (signoff sim,
+with the extracted rectifier). A release path needs an amplifier output that
+follows it, which is the repair of the first three attempts.
 
 Pump capacitor over the MIM area limit
 --------------------------------------
