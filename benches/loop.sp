@@ -90,6 +90,10 @@ let vrect_dc = v(vrect)
 let dropout_error_pct = 100*abs(vout_dc - 2*v(vref))/(2*v(vref))
 echo "vrect_v = $&vrect_dc"
 echo "vout_v = $&vout_dc"
+let amp_out_dc = v(xregulator.amp_out)
+let gate_dc = v(xregulator.gate)
+echo "amp_out_v = $&amp_out_dc"
+echo "gate_v = $&gate_dc"
 echo "dropout_error_pct = $&dropout_error_pct"
 let supply_ua = -1e6*i(vsupply)
 echo "supply_ua = $&supply_ua"
@@ -111,12 +115,16 @@ foreach supply 1.7 3.0
   meas ac ugf_hz when gain_db=0 fall=1
   meas ac phase_at_ugf find gain_deg at=ugf_hz
   meas ac dc_gain_db find gain_db at=10
+  * The gain must stay under 0 dB from twice the crossover up, where an
+  * earlier cut crossed again at a few MHz.
+  meas ac late_gain_db max gain_db from={2*ugf_hz} to=100meg
   let pm = 180 + phase_at_ugf
   echo "rail_v = $supply"
   echo "loop_dc_gain_db = $&dc_gain_db"
   let ugf_khz = ugf_hz/1000
   echo "ugf_khz = $&ugf_khz"
   echo "pm_deg = $&pm"
+  echo "late_gain_db = $&late_gain_db"
 end
 .endc
 .end

@@ -40,8 +40,12 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 .save v(vrect) v(vout) v(pg)
 
 * measurements
+* The rail error is the largest deviation of VOUT over the window, so that
+* ripple or a slow limit cycle counts as well as the mean.
 .meas tran vout_v avg v(vout) from='tstop-window' to=tstop
+.meas tran vout_max_v max v(vout) from='tstop-window' to=tstop
+.meas tran vout_min_v min v(vout) from='tstop-window' to=tstop
 .meas tran vrect_v avg v(vrect) from='tstop-window' to=tstop
 .meas tran ripple_mv pp par('1000*v(vout)') from='tstop-window' to=tstop
-.meas tran rail_error_pct param='100*abs(vout_v-2*vref)/(2*vref)'
+.meas tran rail_error_pct param='100*max(abs(vout_max_v-2*vref), abs(vout_min_v-2*vref))/(2*vref)'
 .end

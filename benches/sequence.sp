@@ -40,12 +40,25 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)*(1-min(1, max(0, (time-tphas
 .save v(vrect) v(vout) v(pg)
 
 * measurements
-.meas tran vout1 avg v(vout) from='tphase-window' to=tphase
-.meas tran vout2 avg v(vout) from='2*tphase-window' to='2*tphase'
-.meas tran vout3 avg v(vout) from='3*tphase-window' to='3*tphase'
-.meas tran vout4 avg v(vout) from='4*tphase-window' to='4*tphase'
-.meas tran rail_error_pct param='100*max(max(abs(vout1-2*vref), abs(vout2-2*vref)), max(abs(vout3-2*vref), abs(vout4-2*vref)))/(2*vref)'
+* Each phase is judged by the largest deviation of VOUT over its last 50
+* cycles. PG must stay high from the first load step to the end, through
+* every step of field and load.
+.meas tran high1 max v(vout) from='tphase-window' to=tphase
+.meas tran low1 min v(vout) from='tphase-window' to=tphase
+.meas tran high2 max v(vout) from='2*tphase-window' to='2*tphase'
+.meas tran low2 min v(vout) from='2*tphase-window' to='2*tphase'
+.meas tran high3 max v(vout) from='3*tphase-window' to='3*tphase'
+.meas tran low3 min v(vout) from='3*tphase-window' to='3*tphase'
+.meas tran high4 max v(vout) from='4*tphase-window' to='4*tphase'
+.meas tran low4 min v(vout) from='4*tphase-window' to='4*tphase'
+.meas tran error1 param='max(abs(high1-2*vref), abs(low1-2*vref))'
+.meas tran error2 param='max(abs(high2-2*vref), abs(low2-2*vref))'
+.meas tran error3 param='max(abs(high3-2*vref), abs(low3-2*vref))'
+.meas tran error4 param='max(abs(high4-2*vref), abs(low4-2*vref))'
+.meas tran rail_error_pct param='100*max(max(error1, error2), max(error3, error4))/(2*vref)'
 * The first microsecond settles the start from .ic and is left out.
 .meas tran vout_peak_v max v(vout) from=1u to=tstop
+.meas tran vout_dip_v min v(vout) from=tphase to=tstop
+.meas tran pg_min_v min v(pg) from=tphase to=tstop
 .meas tran vrect_v max v(vrect) from='3*tphase-window' to=tstop
 .end

@@ -703,3 +703,100 @@ same two options. With them, every clamp, rectifier and model run completed
 at the three corners (efficiency 78.56, 76.97 and 73.37 %, model agreement
 0.99, 1.22 and 0.44 %, VRECT at 4 V EMF 2.77, 2.88 and 2.74 V, signoff sim
 runs of those benches).
+
+Rail error read as the largest deviation
+----------------------------------------
+
+The regulation and sequence benches took the mean of VOUT over each settled
+window, which hid ripple and the slow cycling between the regulator's
+helpers (design review R23). Both now take the largest deviation from
+1.2 V over each window of 50 carrier cycles. The regulation bench reads
+0.39 % at typical, 1.25 % at slow_cold and 0.35 % at fast_hot (6 to 9 mV of
+ripple), so the rail row stays met. The sequence bench reads 3.88 % at
+typical, 3.93 % at slow_cold and 5.82 % at fast_hot, against 1.12, 2.74 and
+1.82 % as a mean. At typical in the strong field without load, VOUT moves
+between 1.154 and 1.197 V over the window while the overshoot clamp and the
+undershoot path take turns, and at fast_hot it moves between 1.130 and
+1.251 V before the first load step. The sequence bench also prints its
+highest VOUT and the lowest PG from the first load step on, which are now
+rows of their own: 1.300 V and 1.301 V with PG held at typical and
+fast_hot, but 1.487 V and PG down to 0 V at slow_cold (signoff sim runs of
+both benches, schematic). The loop bench now prints AMP_OUT and GATE at its
+operating point and the highest loop gain from twice the crossover up,
+which is -4.6 dB at most over the three corners.
+
+Regulator large signal, first attempt: throttle hold
+----------------------------------------------------
+
+The first attempt tied the throttle pair's low-rail branch (MT2) to a diode
+and mirrored it, 20 times larger, into a sink from AMP_OUT to the preset
+diode, so that the amplifier output could not wind up while the throttle
+held the pass off. The overshoot bench then read 1.3236 V at typical and
+1.4100 V at slow_cold, against 1.324 and 1.411 V before (signoff sim,
+schematic), so it changed nothing and was reverted.
+
+Hand runs of the same two decks with more nodes saved showed why. The
+throttle never cuts the pass in a 1.5 us gap. The pair's tail node must sit
+at VREF plus the pair's source-gate drop plus the drop of MB4, so the pair
+loses its current near the VRECT of 1.3 V where it should split it, and MT2
+carried nothing even at VRECT 1.08 V. LIMIT then falls only through the
+subthreshold current of MLD, from 0.72 to 0.61 V over the gap at typical,
+because MLIMIT puts about 0.5 pF on it by its area. At typical
+the peak comes from the undershoot path instead. VOUT follows VRECT down to
+0.70 V in dropout, LOW_TRIP pulls GATE to 0.18 V and the handover drives
+AMP_OUT from 1.1 to 1.5 V. When the field returns VOUT rises at about
+2.6 V/us, the clamp and the undershoot path alternate, and VOUT reaches
+1.322 V about 0.7 us after the return. At slow_cold START falls between
+11.6 and 11.7 us with VRECT still at 2.2 V and falling at about 1 V/us, MHOLD empties VOUT, and
+the 1.41 V peak is the restart once the field is back, with AMP_OUT driven
+to 1.66 V.
+
+Regulator large signal, second attempt: class-AB amplifier output
+-----------------------------------------------------------------
+
+A second cascode device beside MC1 (2 by 1 um, same gate and source) fed a
+PMOS mirror into AMP_OUT at 1:1, so that the compensation current that
+leaves the cascode node on a falling VOUT would also push the amplifier
+output up, with its quiescent current returned exactly through MN2. The
+runs used a scratch deck with the regulator and the bias cell on a switched
+rail source (tests/cases/regulator_steps.sp, hand runs, schematic). With
+the undershoot path, boost and clamp taken out to see the amplifier alone,
+a 0 to 200 uA step in 10 ns at slow_cold moved AMP_OUT by 0.11 V in the
+following 0.4 us with the push and by 0.04 V without it, about 0.27 against
+0.1 V/us, and VOUT still fell to 0.19 V (0.06 V without). MC1 is ten times
+wider and draws most of that current out of the 0.9 pF MIRROR gate instead,
+so the push would need more standing current than the budget has. With the
+helpers back in, the load-step dips and the release peaks moved by under
+6 mV. An NMOS from AMP_OUT to VSS with its gate on the cascode node, meant as the matching pull-down,
+conducted in regulation at typical, where that node sits at 0.53 V (0.39 V
+at slow_cold), and moved VOUT to 1.148 V. Neither was kept.
+
+Regulator large signal, third attempt: helper trips from divider taps
+----------------------------------------------------------------------
+
+The third attempt moved both helper trips to taps of the VOUT divider at
++4 % and -3.5 % (185.5, 14.5, 15.4 and 184.6 um segments in place of the two
+middle units), with 10 by 4 um pairs, 4 by 5 um loads, 1:1 mirrors and 1 uA
+tails (design review R22). The boost was removed, and the clamp also pulled
+GATE to VRECT and the amplifier output to the preset diode rather than to
+VSS. On the scratch deck the release from 200 uA to none peaked at 1.593 V
+at typical and 1.532 V at slow_cold, against 1.301 and 1.495 V with the
+present regulator. The high comparator decided 70 ns after VOUT passed
+1.248 V, with VOUT already at 1.375 V, and AMP_OUT had moved by 5 mV 100 ns
+after the release. Pulling GATE to VRECT from the present clamp alone cut
+the slow_cold release peak to 1.368 V, but raised the typical one to 1.345 V
+and left VOUT at 1.14 to 1.16 V at full load in the strong field, because
+the pass then stops without AMP_OUT following it. None of this was kept.
+
+The three attempts agree on the cause. A 200 uA step in 10 ns on 100 pF
+moves VOUT at 2 V/us, and the loop crosses over at 170 to 780 kHz, so it
+cannot take a step by itself. At a release the amplifier output does not
+move for about 60 ns at slow_cold, while MX1's current (about 1.25 uA
+there) charges the gates of MN1 and MN2 (about 0.9 pF by their area), and
+then falls at about 0.7 V/us. By its sizes the clamp sinks only about
+120 uA there against 200 uA of pass current. A helper at +4 % acts only after the peak limit unless it
+decides within about 30 ns. The repair needs the amplifier output itself
+to move by several volts per microsecond in both directions with no
+standing current beyond the budget, and a throttle pair that keeps its
+current down to a VRECT of about 1.1 V. The rows vout_peak, function and
+pg_field_loss_recovery stay open with the figures of the present regulator.
