@@ -721,7 +721,12 @@ undershoot path take turns, and at fast_hot it moves between 1.130 and
 highest VOUT and the lowest PG from the first load step on, which are now
 rows of their own: 1.300 V and 1.301 V with PG held at typical and
 fast_hot, but 1.487 V and PG down to 0 V at slow_cold (signoff sim runs of
-both benches, schematic). The loop bench now prints AMP_OUT and GATE at its
+both benches, schematic). With ten mismatch samples at typical the
+regulation bench reads up to 4.55 %: three samples (1, 5 and 7) cycle by 81
+to 94 mV peak to peak around a mean within 0.4 % of 1.2 V, which the mean
+had hidden (signoff sim, schematic). This is the limit cycle that design
+review R22 expected from helper trips a few sigma from regulation, so the
+rail_mismatch row is open until the helpers are repaired. The loop bench now prints AMP_OUT and GATE at its
 operating point and the highest loop gain from twice the crossover up,
 which is -4.6 dB at most over the three corners.
 
@@ -788,7 +793,16 @@ the slow_cold release peak to 1.368 V, but raised the typical one to 1.345 V
 and left VOUT at 1.14 to 1.16 V at full load in the strong field, because
 the pass then stops without AMP_OUT following it. None of this was kept.
 
-The three attempts agree on the cause. A 200 uA step in 10 ns on 100 pF
+A fourth try followed the plan's example of a tail that follows the driver
+current: a PMOS copy of the pass diode MPD fed the amplifier's tail. At a
+quarter of MPD (1 by 2 um) the margin stayed at 57.2 to 71.6 degrees and the
+crossover at 200 uA rose by 30 to 70 % (hand runs of the loop deck with
+ideal storage), too little to change a step. At the size of MPD the margin
+fell to 47.5 degrees at fast_hot and one case crossed 0 dB more than once,
+and on the scratch deck at slow_cold the release peak fell only from 1.495
+to 1.439 V, while VOUT rose to 2.73 V after the field gap. It was not kept.
+
+The attempts agree on the cause. A 200 uA step in 10 ns on 100 pF
 moves VOUT at 2 V/us, and the loop crosses over at 170 to 780 kHz, so it
 cannot take a step by itself. At a release the amplifier output does not
 move for about 60 ns at slow_cold, while MX1's current (about 1.25 uA
