@@ -78,10 +78,10 @@ C {sg13g2_pr/rhigh.sym} 520 900 0 0 {name=RS2 w=1u l=35u m=1 b=0 model=rhigh bod
 C {lab_pin.sym} 520 870 0 0 {name=l41 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 520 930 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {matched to RS1} 580 890 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rhigh.sym} 520 1080 0 0 {name=RF w=0.5u l=680u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 520 1080 0 0 {name=RF w=0.5u l=340u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 520 1050 0 0 {name=l43 sig_type=std_logic lab=first}
 C {lab_pin.sym} 520 1110 0 0 {name=l44 sig_type=std_logic lab=diode}
-T {2 MOhm, gain near 40 keeps first linear} 580 1070 0 0 0.2 0.2 {layer=4}
+T {1 MOhm, gain near 20 and a faster first node} 580 1070 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1260 0 0 {name=MCL w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 1 {name=l45 sig_type=std_logic lab=first}
 C {lab_pin.sym} 500 1260 0 0 {name=l46 sig_type=std_logic lab=VOUT}
@@ -91,16 +91,21 @@ T {holds first near 0.5 V while VOUT is high} 580 1250 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1440 0 0 {name=MN3 w=4.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1470 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 1440 0 0 {name=l50 sig_type=std_logic lab=first}
-C {lab_pin.sym} 540 1410 0 1 {name=l51 sig_type=std_logic lab=good}
+C {lab_pin.sym} 540 1410 0 1 {name=l51 sig_type=std_logic lab=casc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MC3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1830 0 1 {name=l151 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 540 1770 0 1 {name=l153 sig_type=std_logic lab=good}
+C {lab_pin.sym} 540 1800 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1440 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {trips with first at the diode level} 580 1430 0 0 0.2 0.2 {layer=4}
 T {output on VOUT} 1000 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MQ1 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MQ1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l53 sig_type=std_logic lab=pg_bar}
 C {lab_pin.sym} 1020 0 0 0 {name=l54 sig_type=std_logic lab=good}
 C {lab_pin.sym} 1060 -30 0 1 {name=l55 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1060 0 0 1 {name=l56 sig_type=std_logic lab=VOUT}
-T {NAND of good and VROK} 1100 -10 0 0 0.2 0.2 {layer=4}
+T {NAND of good and VROK, MQ1 wide for a fast fall at ss -40 C} 1100 -10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 180 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 1 {name=l57 sig_type=std_logic lab=pg_bar}
 C {lab_pin.sym} 1020 180 0 0 {name=l58 sig_type=std_logic lab=VROK}
@@ -156,10 +161,10 @@ C {lab_pin.sym} 1060 1770 0 1 {name=l93 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1060 1800 0 1 {name=l94 sig_type=std_logic lab=VOUT}
 T {shorts RH while PG is high} 1100 1790 0 0 0.2 0.2 {layer=4}
 T {VOUT divider, 8 units of 425 kOhm} 2040 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=RH w=1u l=42u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=RH w=1u l=61u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l95 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 2080 30 0 0 {name=l96 sig_type=std_logic lab=top}
-T {hysteresis, 0.14 unit: 8.14 units rising, 8 falling} 2140 -10 0 0 0.2 0.2 {layer=4}
+T {hysteresis, 0.203 unit: 8.203 units rising, 8 falling} 2140 -10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rhigh.sym} 2080 180 0 0 {name=RV1 w=1u l=300u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 2080 150 0 0 {name=l97 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2080 210 0 0 {name=l98 sig_type=std_logic lab=out7}
@@ -195,11 +200,11 @@ C {lab_pin.sym} 2080 1770 0 0 {name=l115 sig_type=std_logic lab=out_tap}
 C {lab_pin.sym} 2080 1830 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {swamps the gate and resistor loads} 2140 1790 0 0 0.2 0.2 {layer=4}
 T {VREF divider} 3080 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=RR1 w=1u l=649u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=RR1 w=1u l=647.2u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 3120 -30 0 0 {name=l117 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3120 30 0 0 {name=l118 sig_type=std_logic lab=ref_tap}
-T {ref_tap 0.141 V, 0.5 uA from VREF} 3180 -10 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rhigh.sym} 3120 180 0 0 {name=RR2 w=1u l=200u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+T {ref_tap 0.1426 V, 0.5 uA from VREF} 3180 -10 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rhigh.sym} 3120 180 0 0 {name=RR2 w=1u l=201.8u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 3120 150 0 0 {name=l119 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3120 210 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3120 360 0 0 {name=CREF w=50u l=50u m=1 model=cap_cmim spiceprefix=X}
@@ -246,3 +251,4 @@ T {inverter supply off until kill falls, so MI1 never fights MK} 1100 1970 0 0 0
 C {sg13g2_pr/cap_cpara.sym} 3640 1800 0 0 {name=CW11 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 3640 1770 0 0 {name=l147 sig_type=std_logic lab=pg_supply}
 C {lab_pin.sym} 3640 1830 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {cascode, keeps good off the Miller load of first} 580 1790 0 0 0.2 0.2 {layer=4}
