@@ -3,9 +3,10 @@ Guevolt power-good thresholds
 .param carrier=13.56meg
 .param vstart=1.17 vfloor=1.05 vtop=1.19 rate=20k
 .param tsettle=3u tstop=11u
-.param kp=1 ki=1e6
-.param emf0='iload>100u ? 1.35 : 1.0'
-.param vrect0='iload>100u ? 1.9 : 1.3'
+.param emf0='iload>100u ? 1.26 : 1.0'
+.param vrect0='iload>100u ? 1.45 : 1.3'
+.param kp='iload>0 ? 0 : 1' ki='iload>0 ? 3e6 : 1e6'
+.param gtrim='iload>0 ? 10m : 0' trimmax=50u
 
 * VOUT target
 * VOUT holds at vstart while the run settles, then falls at 2 mV per 100 ns.
@@ -20,17 +21,23 @@ btarget 0 target i='time<tsettle ? 0 : 1p*(v(turn)<0.5 ? -rate*(v(target)>vfloor
 ctarget target 0 1p
 rtarget target 0 1t
 
-* field strength servo
-* A real reader field would not do this. Near the thresholds the regulator's
-* throttle pins VRECT, so VOUT integrates the field's surplus current, and an
-* integrating servo alone would oscillate. The servo is proportional plus
-* integral, with its zero below the crossover.
+* field strength and load trim servo
+* A real reader field would not do this. Near the thresholds at 200 uA the
+* regulator's throttle pins VRECT, so VOUT integrates the difference between
+* the pass current and the load, and a field servo alone swings VOUT by
+* tenths of a volt. The load is therefore trimmed by up to 40 uA in
+* proportion to the VOUT error, which gives the output node a 50 ns loop of
+* its own (2 mS on 100 pF), and the field integrates the same error so that
+* the trim returns to zero within about a microsecond. The field reaches the
+* pass current at about 1.3 mA/V there, measured in this bench. With no load
+* VOUT follows VRECT, and the field servo is proportional plus integral.
 rsense vout sense 10k
 csense sense 0 5p
 bintegral 0 integral i='ki*1n*(v(target)-v(sense))'
 cintegral integral 0 1n
 rintegral integral 0 1t
 bservo field 0 v='v(integral)+kp*(v(target)-v(sense))'
+btrim trim 0 v='1e6*max(-trimmax, min(trimmax, gtrim*(v(target)-v(vout))))'
 
 * coil and field
 bfield emf lb v='max(0, v(field))*sin(2*pi*carrier*time)'
@@ -53,11 +60,10 @@ renable ens en 1k
 
 * load
 vload vout nload 0
-bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
+bload nload 0 i='max(0, iload-1u*v(trim))*min(1, max(v(nload), 0)/0.2)'
 
 * start with PG and both flags high
-* At 200 uA VRECT starts high, and the load drains the surplus within a
-* microsecond. With no load it starts at 1.3 V, where the regulator's
+* At 200 uA the run starts near dropout, with VRECT just above the throttle. With no load it starts at 1.3 V, where the regulator's
 * amplifier still has headroom at slow_cold. The settling time covers the
 * field's first error at every corner. The amplifier output starts at its
 * level for the load, without which the operating point fails at slow_cold
@@ -82,7 +88,7 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 + v(xdut.xharvester.xrectifier.pong)={vrect0} v(xdut.xharvester.xrectifier.poffg)=0
 
 .tran 0.5n {tstop}
-.save v(vrect) v(vout) v(pg) v(field) v(target) v(turn) v(xdut.xcore.vrok)
+.save v(vrect) v(vout) v(pg) v(field) v(target) v(turn) v(trim) v(xdut.xcore.vrok)
 
 * measurements
 * PG is judged at half of VOUT, its own supply. The rise counts only after
@@ -94,4 +100,10 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 .meas tran vrect_fall_v find v(vrect) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
 .meas tran vrect_rise_v find v(vrect) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
 .meas tran vrok_low_v min v(xdut.xcore.vrok) from=tsettle to=tstop
+* VOUT error from its target and load trim at each crossing
+.meas tran track_fall_mv find par('1000*(v(target)-v(vout))') when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
+.meas tran track_rise_mv find par('1000*(v(target)-v(vout))') when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
+.meas tran tracking_error_mv param='max(abs(track_fall_mv), abs(track_rise_mv))'
+.meas tran trim_fall_ua find v(trim) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
+.meas tran trim_rise_ua find v(trim) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
 .end

@@ -1,5 +1,5 @@
 Guevolt start-up from field-on
-.param emf=1.5 iload=100u vref=0.6
+.param emf=1.5 iload=100u vref=0.6 tref=0
 .param carrier=13.56meg tstop=20u
 
 * coil and field
@@ -16,7 +16,9 @@ rlb lb 0 1g
 xdut la lb vrect vout pg vref en 0 guevolt
 
 * reference and enable
-vreference vrs 0 {vref}
+* With tref above zero the reference is held at 0 V until tref and then
+* steps up, as a reference on the harvested rail that settles after VRECT.
+vreference vrs 0 pwl(0 {tref>0 ? 0 : vref} {max(tref, 1n)} {tref>0 ? 0 : vref} {max(tref, 1n)+10n} {vref})
 rreference vrs vref 1k
 venable ens 0 1.2
 renable ens en 1k

@@ -94,7 +94,7 @@ C {lab_pin.sym} 500 1440 0 0 {name=l50 sig_type=std_logic lab=first}
 C {lab_pin.sym} 540 1410 0 1 {name=l51 sig_type=std_logic lab=casc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MC3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1830 0 1 {name=l151 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 540 1770 0 1 {name=l153 sig_type=std_logic lab=good}
 C {lab_pin.sym} 540 1800 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1440 0 1 {name=l52 sig_type=std_logic lab=VSS}
@@ -251,4 +251,4 @@ T {inverter supply off until kill falls, so MI1 never fights MK} 1100 1970 0 0 0
 C {sg13g2_pr/cap_cpara.sym} 3640 1800 0 0 {name=CW11 C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 3640 1770 0 0 {name=l147 sig_type=std_logic lab=pg_supply}
 C {lab_pin.sym} 3640 1830 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {cascode, keeps good off the Miller load of first} 580 1790 0 0 0.2 0.2 {layer=4}
+T {cascode on VRECT, keeps good off the Miller load of first and works with VOUT at 0 V} 580 1790 0 0 0.2 0.2 {layer=4}
