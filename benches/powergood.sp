@@ -24,13 +24,14 @@ rtarget target 0 1t
 * field strength and load trim servo
 * A real reader field would not do this. Near the thresholds at 200 uA the
 * regulator's throttle pins VRECT, so VOUT integrates the difference between
-* the pass current and the load, and a field servo alone swings VOUT by
-* tenths of a volt. The load is therefore trimmed by up to 40 uA in
-* proportion to the VOUT error, which gives the output node a 50 ns loop of
-* its own (2 mS on 100 pF), and the field integrates the same error so that
-* the trim returns to zero within about a microsecond. The field reaches the
-* pass current at about 1.3 mA/V there, measured in this bench. With no load
-* VOUT follows VRECT, and the field servo is proportional plus integral.
+* the pass current and the load, and a field servo alone swung VOUT by tenths
+* of a volt. The load is therefore trimmed by up to 50 uA in proportion to
+* the VOUT error (10 mS, a 10 ns loop on the 100 pF), and the field
+* integrates the same error so that the trim drifts back towards zero. In
+* this bench the pass current there moves by about 1.3 mA per volt of field,
+* which puts the field loop near 2 us. With no load VOUT follows VRECT, and
+* the field servo is proportional plus integral with no trim. The trim and
+* the VOUT error are printed at both crossings.
 rsense vout sense 10k
 csense sense 0 5p
 bintegral 0 integral i='ki*1n*(v(target)-v(sense))'

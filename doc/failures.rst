@@ -963,3 +963,91 @@ to move by several volts per microsecond in both directions with no
 standing current beyond the budget, and a throttle pair that keeps its
 current down to a VRECT of about 1.1 V. The rows vout_peak, function and
 pg_field_loss_recovery stay open with the figures of the present regulator.
+
+Detector hysteresis read from its delay
+---------------------------------------
+
+The first detector's divider gave 19.8 mV of hysteresis, and the 33 mV that
+the detector bench read came from its lag on a 30 mV/us ramp. The bench now
+crosses both trips at 20 mV/us and again at 2 mV/us and reads the static
+trips on the slow ramp. With the first detector it read 22.1 and 23.3 mV of
+static hysteresis at typical and slow_cold, trips that moved by 4.0 and
+4.3 mV between the two rates, and a fall delay of 101 and 143 ns on a
+0.8 V/us fall (hand runs of the new detector bench, schematic). The fall
+delay is now taken from VOUT passing the static falling trip, and the bench
+steps its source so that VOUT itself falls at the full rate.
+
+An AC hand run at slow_cold put the first-stage output at 1.54 MOhm and
+92 fF, a 142 ns pole, and the NAND's 1 um by 1 um hv PMOS needs the decision
+node below about 0.2 V there before PG can fall. First attempt at the fall
+delay: the feedback resistor is 1 MOhm, an hv NMOS cascode on VRECT sits
+between the decision device and its node, and the NAND's PMOS is 4 um by
+0.45 um. The hysteresis unit is 0.203 of a divider unit and the reference
+tap 0.1426 V, for trips at 1.113 and 1.144 V. signoff sim of the detector
+bench then reads 30.4, 30.7 and 31.8 mV of static hysteresis, rises of
+1.144, 1.133 and 1.152 V, rate errors of 2.5, 1.2 and 2.9 mV and fall delays
+of 61, 84 and 44 ns at typical, slow_cold and fast_hot (schematic). The fall
+delay still misses 50 ns at typical and slow_cold, where the first-stage
+output must still climb about 60 mV at 0.8 V/us after the static trip before
+the decision device empties its node.
+
+Variants that were run and dropped (hand runs, typical and slow_cold): a
+second stage matched to the load mirror (a sixth of MN2 with 300 kOhm and a
+quarter-unit pull-up) with a 330 kOhm feedback resistor gave 248 and 380 ns,
+because the degenerated device empties its node too slowly; a larger
+decision device (12 and 30 um) gave 116 to 215 ns from its gate and Miller
+load; halving the input pair or the load mirror, and a 680 kOhm feedback
+resistor, each left slow_cold with PG high below 1.10 V on the slow ramp.
+
+Power-good bench lost VOUT at 200 uA
+------------------------------------
+
+With the detector above, the powergood bench as it stood read 74.7 mV of
+hysteresis at typical and 200 uA (hand run of the bench). Its field servo
+swung VOUT from 1.18 to 0.96 V and back twice, as in design review R26. The
+waveform shows why. Above VRECT of about 1.35 V the regulator holds VOUT near
+1.15 V whatever the field does, and once the throttle pins VRECT the pass
+current follows the field at about 1.3 mA/V, so VOUT fell at 0.26 V/us for a
+field only 0.03 V short. A field servo alone sees a dead zone and then an
+integrator with a gain of about 13 V/us per volt behind the rectifier's own
+lag.
+
+First attempt: the load is trimmed by up to 40 uA at 2 mS of the VOUT error
+and the field integrates the same error, from a start near dropout (VRECT
+1.45 V, field 1.26 V). The trim saturated while the regulator still held
+VOUT, and the run read 47.0 mV with VOUT 7.6 mV off its target at the
+crossings. Second attempt: 10 mS, 50 uA and a faster field integral. At
+typical the run reads a fall of 1.1132 V and a rise of 1.1471 V (33.9 mV,
+against 30.4 mV on the detector bench), with VOUT within 3.1 mV of its
+target and the trim at 31 and 11 uA at the two crossings (hand run of the
+bench, schematic). A new row holds the tracking error under 5 mV at both
+loads, so that a run which lost its target fails instead of reporting a
+trip.
+
+Late reference let PG through at start-up
+-----------------------------------------
+
+With VREF held at 0 V until 8 us (startup bench, 1.5 V EMF, 100 uA), the
+undervoltage and start comparators compare against a tap of 0 V, so VROK
+and START came up as if the rail were good and PG could rise with VOUT at
+0.62 V (design review R32). The bias cell now clears its hold capacitor
+while VREF is low, sensed by a wide hv NMOS against a 23 nA pull-up (it
+should let go between about 0.3 V at fast_hot and 0.55 V at slow_cold, from
+the device table and not from a run), so VROK, START and PG wait for the
+reference. The hold is
+15 um by 15 um, about 5 us at typical, because at fast_hot the bias units
+are 3.6 times larger and the detector's reference tap settles in about
+0.8 us.
+
+The first run of this showed PG following VOUT up to 0.74 V for 75 ns.
+The new decision cascode had its gate on VOUT, so while VOUT was still at
+0 V the decision device could not pull its node down, the node read good
+and the output stage let PG follow VOUT. The cascode gate is now on VRECT.
+With that, the startup bench with the late reference reads 0.036 V and
+0.052 V of early PG at typical and slow_cold (hand runs of the bench with
+tref of 8 us, schematic).
+
+The same runs show VOUT overshooting to 1.33 V at typical and 1.57 V at
+slow_cold when START sets with VRECT already at 2.5 V, so VOUT rises at
+about 2.3 V/us instead of the regulator's 1 V/us start ramp. That is in the
+regulator's start path and is listed as open.
