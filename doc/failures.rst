@@ -761,7 +761,7 @@ A 200 uA to zero release in 10 ns lifts VOUT at 2 V/us, and the amplifier
 output first moves about 60 ns later at slow_cold, then falls at under
 1 V/us, while the pass gate follows it through the driver. On a scratch deck
 with the regulator and the bias cell on a switched rail source (hand runs,
-schematic) the release peaked at 1.495 V at slow_cold. As a fourth attempt
+schematic) the release peaked at 1.495 V at slow_cold. As a fifth attempt
 at the regulator's large signal, a capacitor from VOUT into a
 diode-connected NMOS biased at 3 nA mirrored the edge's current into a PMOS
 mirror that lifts the pass gate, into a sink on the amplifier output, or
