@@ -245,11 +245,12 @@ The fix adds a path to the regulator, so it is kept here in the same form.
      - load_step_undershoot row (loadstep bench, VOUT at least 1.00 V), and
        the operation bench's check of PG against VOUT over a whole cycle.
 
-Drawn rectifier
----------------
+Review of the first whole chain
+-------------------------------
 
-The second review round raised one finding on the layout flow, which is
-kept here with the layout.
+The whole chain as first built was read again as a netlist, and its
+waveforms were read at typical and slow_cold. The failing cases below were
+confirmed by runs of the project's own benches.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +261,100 @@ kept here with the layout.
      - Severity
      - Fix
      - Covered by
+   * - R20
+     - The power-good hysteresis is mostly delay. The divider alone gives
+       19.8 mV, while the detector bench read 33 mV on a 30 mV/us ramp and
+       23 mV on a 3 mV/us ramp. The falling decision took 119 ns at slow_cold
+       on a 0.8 V/us fall, and PG fell with VOUT at 0.93 V in a field loss.
+     - serious
+     - Static hysteresis of 30 mV from the divider itself, a 1 MOhm
+       first-stage feedback, an hv cascode on VRECT above the decision device
+       and a wider NAND pull-up. The trips are read on a 2 mV/us ramp and
+       again at 20 mV/us. The falling decision still takes 61 ns at typical
+       and 85 ns at slow_cold against the 50 ns of the plan.
+     - pg_static_rise, pg_static_hysteresis, pg_trip_rate_error and
+       pg_fall_delay rows (detector bench); pg_field_loss, pg_hysteresis and
+       their mismatch rows. The fall delay row is listed as open.
+   * - R21
+     - The amplifier's tail slews its output at 30 to 60 mV/us, so field and
+       load steps are carried by helper loops that fight each other, and the
+       output winds up while the throttle holds the pass off. VOUT peaked at
+       1.41 V when a 4 V field returned after a 1.5 us gap.
+     - serious
+     - Not repaired. Four attempts on the amplifier and a capacitive
+       release path are recorded in Design failures. The release path met
+       the VOUT peak (1.262 V at slow_cold) but braked the start ramp, and
+       was taken out.
+     - vout_peak, function and pg_field_loss_recovery rows, listed as
+       open with their figures.
+   * - R22
+     - The regulator's helper trips sit inside the 2 % rail window, on small
+       devices, and fire on every field and load step at slow_cold.
+     - serious
+     - Not repaired. Trips from divider taps at +4 % and -3.5 % raised
+       the release peaks to 1.593 V at typical (third attempt in Design
+       failures), so the helpers keep their trips.
+     - rail and rail_mismatch rows, with VOUT read as its largest
+       deviation (R23). rail_mismatch is listed as open.
+   * - R23
+     - The regulation bench gated the mean over its window, so a limit cycle
+       could pass, and the loop bench took its margin at the first crossing
+       only.
+     - serious
+     - The regulation and sequence benches read the largest deviation of
+       VOUT from 1.2 V over each window of 50 cycles. The loop bench prints
+       VOUT, AMP_OUT and GATE at its operating point and the highest loop
+       gain from twice the crossover up.
+     - rail, rail_mismatch, function and phase_margin rows.
+   * - R24
+     - hv stress was read node to VSS only, while the largest difference
+       across M2 reached 3.10 V at slow_cold.
+     - minor
+     - The clamp bench takes the largest difference across each terminal pair
+       of M1 and M2 into hv_max_v and prints LA's lowest level.
+     - hv_stress row (clamp bench).
+   * - R25
+     - The IVC cells stop between VRECT 1.3 and 1.5 V at slow_cold, so the
+       chain needs nearly the full field to start and the no-load rising trip
+       is read on a fast restart.
+     - serious
+     - Not repaired. Transmission-gate level switches changed nothing (see
+       Design failures), and the cells were found toggling down to 0.85 V
+       while M1 conducted late.
+     - startup_ramp and pg_no_load rows; listed as open.
+   * - R26
+     - The powergood bench's servo lost VOUT at 200 uA, so the falling trip
+       was read on a fall of about 0.4 V/us.
+     - serious
+     - The powergood bench trims the load by up to 50 uA in proportion to
+       the VOUT error and lets the field integrate the same error, and prints
+       the distance of VOUT from its target at each crossing.
+     - pg_tracking and pg_no_load_tracking rows, which fail a run that
+       lost its target; pg_rise, pg_hysteresis and their mismatch rows.
+   * - R27
+     - A field step from 1.5 to 4 V EMF after settling took VRECT to 3.27 V
+       at slow_cold, because the limiter's gain stage was too weak to lift
+       the clamp gate in time.
+     - serious
+     - A gain stage ten times wider with a lower gate resistor, and a larger
+       kick capacitor so that field-on is still clamped within a cycle.
+     - clamp and hv_stress rows; the clamp bench steps a second chip from a
+       settled weak field.
+   * - R28
+     - Load steps at slow_cold took VOUT to 1.487 V and 1.059 V in the
+       sequence bench, and PG fell.
+     - serious
+     - Part of R21, not repaired. The sequence bench reads its highest
+       VOUT after the first load step and the lowest PG through the steps.
+     - vout_peak_sequence and pg_hold_sequence rows, listed as open.
+   * - R29
+     - The undervoltage tap runs about 40 mV low in a fast VRECT fall, so the
+       flag could reset the start latch early. Checked in the field-loss
+       bench, where the latch held wherever VRECT stayed above 1.00 V.
+     - minor
+     - None.
+     - Field-loss bench (pg_field_loss rows). The 1.2 V/us fall that
+       the plan asks of the bias bench is not added yet.
    * - R30
      - Once the rectifier has its layout key, every row simulates the netlist
        extracted from its GDS. The IVC drive fault patched only the
@@ -275,5 +370,22 @@ kept here with the layout.
        rectifier configuration (lvs). With the IVC drive patch in a copy of
        the project, the extracted rectifier gave 62.79 % at typical,
        51.60 % at slow_cold and 46.29 % at fast_hot (signoff sim of the
-       rectifier bench on the guevolt configuration), so the efficiency row
-       fails at two corners.
+       rectifier bench), so the efficiency row fails at two corners.
+   * - R31
+     - A rectifier fit that holds the predicted point would meet the
+       agreement row whatever its equations.
+     - serious
+     - The fit runs are at 1.6 and 1.8 V EMF, and the predicted point at
+       1.5 V EMF and 230 uA is only simulated to be compared.
+     - model_agreement row, and a unit test that fails if the point is among
+       the fit runs.
+   * - R32
+     - With VREF held at 0 V until 8 us, PG rose with VOUT at 0.62 V at
+       typical, because the detector's reference tap lags VREF while the
+       regulator follows it directly.
+     - serious
+     - The bias cell clears its hold capacitor while VREF is low, so
+       VROK, START and PG wait for the reference, and the decision cascode's
+       gate sits on VRECT. The hold is now about 5 us at typical.
+     - pg_early_late_reference row (startup bench with the reference
+       held at 0 V until 8 us), every corner.
