@@ -35,51 +35,51 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and
-estimated wire loads), at the typical corner and the worst of slow_cold and
-fast_hot, except the efficiency and harvester_efficiency rows, which
-simulate the extracted rectifier. Every other row was run before the
-rectifier's layout key was in place, so it simulated the rectifier's
-schematic. Every row that is not met
-stands in signoff/pending with its reason, which CI prints. The rectifier, harvester and model rows come from the last whole
-sign-off run (`make test`), whose circuits this code keeps. Every other
-figure comes from `signoff sim signoff/guevolt.toml BENCH` runs of this code
-at every corner of its rows, with trapezoidal integration.
+Every bench simulates the extracted rectifier (capacitance only) and the
+schematics of the other blocks, with junction areas and estimated wire loads.
+The figures below come from `signoff sim signoff/guevolt.toml BENCH` runs of
+this code at every corner of each row, except where the source column names
+an earlier run. Every row that is not met stands in signoff/pending with its
+reason, which CI prints, and the last line of `make test` is the verdict.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 77.3 % | 71.8 % (fast_hot) | 1.5 V EMF, 230 uA | extracted, rectifier bench (signoff run on the rectifier configuration) |
-| harvester_efficiency | at least 55 % | 77.2 % | 71.5 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | extracted rectifier and the limiter's schematic, harvester bench (signoff sim) |
-| model_agreement | at most 5 % | 1.1 % | 1.3 % (slow_cold) | VRECT at 1.5 V EMF, 230 uA | model against schematic |
-| rail | at most 2 % | 0.15 % | 0.91 % (slow_cold) | 1.5 V EMF, 200 uA | schematic, regulation bench |
-| rail_mismatch | at most 2 % | | 1.09 % (sample 4 of 10) | 1.5 V EMF, 200 uA | schematic, regulation bench |
-| dropout | at most 2 % | 0.40 % | 0.48 % (slow_cold) | VRECT 1.7 V, 200 uA | schematic, loop bench |
-| phase_margin | at least 45 degrees | 62.4 degrees | 61.7 degrees (fast_hot, no load) | VRECT 1.7 and 3.0 V, 0 and 200 uA | schematic, loop bench |
-| function | at most 2 % | 1.12 % | 2.74 % (slow_cold), missed | 1.5 and 4 V EMF, 0 and 200 uA | schematic, sequence bench |
-| function_typical | no missed check | none | | full operating cycle | schematic, operation bench |
-| quiescent | at most 30 uA | 27.9 uA | | 1.5 V EMF, no load | schematic, quiescent bench |
-| clamp | at most 3.0 V | 2.76 V | 2.87 V (slow_cold) | 4 V EMF, no load | schematic, clamp bench (regulator before its undershoot path) |
-| hv_stress | at most 3.3 V | 2.90 V | 3.11 V (slow_cold) | 4 V EMF field-on | schematic, clamp bench (as above) |
-| pg_delay | at most 20 us | 2.9 us | 5.0 us (slow_cold) | 1.5 V EMF, 100 uA | schematic, startup bench |
-| pg_early | at most 0.3 V | 0.036 V | 0.050 V (slow_cold) | 1.5 and 4 V EMF, 100 uA | schematic, startup bench |
-| startup_ramp | at most 20 us | 16.9 us | 20.5 us (slow_cold), missed | 20 us field ramp to 1.5 V EMF | schematic, slowstart bench |
-| startup_full_load | at most 20 us | 3.1 us | 5.5 us (slow_cold) | 1.5 V EMF, 200 uA | schematic, startup bench |
-| startup_full_load_rail | at most 2 % | 0.50 % | 0.56 % (slow_cold) | end of the 20 us start-up | schematic, startup bench |
-| pg_field_loss | at most 0.3 V | 0.0002 V | 1.00 V (slow_cold), missed | 0.7 and 1.2 us loss at 200 uA | schematic, fieldloss bench |
-| pg_field_loss_return | at least 1.10 V | 1.18 V | 1.18 V (slow_cold) | as above | schematic, fieldloss bench |
-| pg_field_loss_recovery | at most 2 % | 0.63 % | 3.01 % (fast_hot), missed | 5 us after the field returns | schematic, fieldloss bench |
-| vout_peak | at most 1.32 V | 1.324 V, missed | 1.413 V (fast_hot), missed | 4 V EMF field-on, return and release | schematic, overshoot bench |
-| load_step_undershoot | at least 1.00 V | 1.102 V | 1.060 V (slow_cold) | 10 ns steps to 200 uA | schematic, loadstep bench |
-| bias_startup | at most 3 us | 2.39 us | 2.50 us (slow_cold) | VRECT ramp at field-on | schematic, bias bench (last whole run) |
+| efficiency | at least 55 % | 77.3 % | 71.8 % (fast_hot) | 1.5 V EMF, 230 uA | extracted, rectifier configuration |
+| harvester_efficiency | at least 55 % | 77.2 % | 71.5 % (fast_hot) | with the limiter, 1.5 V EMF, 230 uA | extracted rectifier, limiter before its last change |
+| rail | at most 2 % | 0.39 % | 1.25 % (slow_cold) | largest deviation, 1.5 V EMF, 200 uA | schematic rectifier, regulation bench |
+| rail_mismatch | at most 2 % | | 4.55 % (sample 1 of 10), missed | as above | schematic rectifier, regulation bench |
+| dropout | at most 2 % | 0.41 % | 1.03 % (slow_cold) | VRECT 1.7 V, 200 uA | loop bench |
+| phase_margin | at least 45 degrees | 61.3 degrees | 56.9 degrees (fast_hot) | VRECT 1.7 and 3.0 V, 0 and 200 uA | loop bench |
+| function | at most 2 % | 3.88 %, missed | 5.82 % (fast_hot), missed | largest deviation in four phases | sequence bench, typical and fast_hot on the schematic rectifier |
+| quiescent | at most 30 uA | 28.1 uA | | 1.5 V EMF, no load | quiescent bench |
+| clamp | at most 3.0 V | 2.53 V | 2.85 V (slow_cold, field step) | 4 V EMF, no load | clamp bench, schematic rectifier |
+| hv_stress | at most 3.3 V | 2.87 V | 3.14 V (slow_cold) | nodes and terminal pairs of M1 and M2 | clamp bench, schematic rectifier |
+| startup_ramp | at most 20 us | | no PG within 21 us (slow_cold), missed | 20 us field ramp to 1.5 V EMF | slowstart bench |
+| pg_rise | 1.10 to 1.18 V | 1.151 V | 1.162 V (slow_cold) | 200 uA | powergood bench |
+| pg_hysteresis | 20 to 40 mV | 34.6 mV | 88.9 mV (slow_cold), missed | 200 uA | powergood bench |
+| pg_static_rise | 1.10 to 1.18 V | 1.144 V | 1.133 V (slow_cold) | slow ramp | detector bench |
+| pg_static_hysteresis | 25 to 35 mV | 30.4 mV | 31.8 mV (fast_hot) | slow ramp | detector bench |
+| pg_fall_delay | at most 50 ns | 61 ns, missed | 85 ns (slow_cold), missed | 0.8 V/us fall | detector bench |
+| pg_field_loss | at most 0.3 V | 0.0002 V | 1.00 V (slow_cold), missed | 0.7 and 1.2 us loss at 200 uA | fieldloss bench |
+| pg_field_loss_recovery | at most 2 % | 0.78 % | 5.26 % (fast_hot), missed | 5 us after the field returns | fieldloss bench |
+| vout_peak | at most 1.32 V | 1.324 V, missed | 1.413 V (fast_hot), missed | 4 V EMF field-on, return and release | overshoot bench, before the rectifier was drawn |
+| load_step_undershoot | at least 1.00 V | | 1.065 V (slow_cold) | 10 ns steps to 200 uA | loadstep bench |
 
-The power-good rows are listed in signoff/pending with their figures. The
-rising trip is met at every corner (1.151 to 1.167 V at 200 uA), but at
-200 uA VOUT falls through the falling trip too fast once the regulator's
-throttle cuts the pass device, so the hysteresis reads high, and at
-slow_cold with no load the rising trip is read on a fast restart (design
-review R18). The detector alone (detector bench, bench-driven rails) reads a
-rising trip of 1.140 to 1.148 V and 31 to 35 mV of hysteresis over the three
-corners.
+The start-up rows (pg_delay, pg_early, startup_full_load and its rail, and
+pg_early with the reference arriving 8 us after field-on) were not
+completed by this change's runs, whose start-up cases ran out of time on a
+loaded machine. Hand runs of the startup deck with the schematic rectifier
+read PG at 5.2 us at typical and 9.8 us at slow_cold, and early PG of 0.036
+and 0.052 V with the late reference. The operation bench (function_typical)
+was not completed either. The sign-off run of `make test` holds the figures
+of every row.
+
+The power-good rows that miss do so in the chain, not in the detector. At
+slow_cold the powergood bench loses VOUT by up to 65 mV at its crossings
+(pg_tracking), so its hysteresis there is read on a fast edge. The
+regulator's amplifier cannot slew fast enough for load releases and field
+returns (design review R21), and five attempts at it are recorded in
+doc/failures.rst without a repair.
 
 ## Rectifier layout
 
@@ -118,6 +118,7 @@ signoff/pending.
 
     make run      # the whole front end from the coil at typical, with its figures
     make layout   # the rectifier's GDS, from layout/rectifier.tcl
+    make crossings  # each block's shortest bench at the corners that CI leaves out
     make test     # unit tests, netlists and layout, then signoff run on every configuration in signoff/
 
 Both install the Python packages of requirements.txt into build/venv first.
