@@ -60,7 +60,7 @@ test: unit netlist layout
 
 # each block's shortest bench at the corners that CI leaves out, four at a time
 CROSSINGS := slow_hot fast_cold slow_cold_fast_passives fast_hot_slow_passives
-CROSSING_BENCHES := rectifier limiter bias regulator detector
+CROSSING_BENCHES := rectifier harvester limiter bias regulator detector
 crossings: netlist
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

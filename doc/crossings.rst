@@ -1,0 +1,136 @@
+Crossing corners
+================
+
+The sign-off corners pair slow devices with the cold end and fast devices
+with the hot end, and move the resistors and capacitors with them. The
+specification's ranges also allow the other pairings, so each block's
+shortest bench was run once at four more corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature
+     - Resistors, capacitors
+   * - slow_hot
+     - slow
+     - 85 C
+     - wcs
+   * - fast_cold
+     - fast
+     - -40 C
+     - bcs
+   * - slow_cold_fast_passives
+     - slow
+     - -40 C
+     - bcs
+   * - fast_hot_slow_passives
+     - fast
+     - 85 C
+     - wcs
+
+The runs were made with ``make crossings`` (benches/crossings.toml, which
+is not part of ``make test``), on the schematic netlists of every block,
+including the rectifier, on 23 December 2026. The harvester bench was added
+to the list after the first pass and run with the same command line for
+that bench alone. The regulator bench feeds the regulator from ideal
+sources, so it shows the regulator's own margins and not the chain's.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - slow_hot
+     - fast_cold
+     - slow_cold_fast_passives
+     - fast_hot_slow_passives
+   * - rectifier, efficiency at 1.5 V EMF and 230 uA
+     - 77.93 %
+     - 79.42 %
+     - 78.58 %
+     - 78.65 %
+   * - rectifier, VRECT
+     - 1.937 V
+     - 2.014 V
+     - 1.978 V
+     - 1.984 V
+   * - harvester (rectifier and limiter), efficiency
+     - 77.76 %
+     - 79.29 %
+     - 78.47 %
+     - 71.66 %
+   * - limiter, current at 2.1 V
+     - 0.50 uA
+     - 0.50 uA
+     - 0.33 uA
+     - 27.6 mA
+   * - limiter, VRECT at 1 mA of clamp current
+     - 2.412 V
+     - 2.386 V
+     - 2.791 V
+     - 1.995 V
+   * - bias, start-up time
+     - 2.57 us
+     - 2.21 us
+     - 2.38 us
+     - 2.36 us
+   * - bias, undervoltage flag fall and rise
+     - 0.999 / 1.042 V
+     - 0.996 / 1.053 V
+     - 0.993 / 1.054 V
+     - 1.003 / 1.041 V
+   * - detector, static rise and fall
+     - 1.1309 / 1.1005 V
+     - 1.1514 / 1.1219 V
+     - 1.1254 / 1.0944 V
+     - 1.1849 / 1.1363 V
+   * - detector, static hysteresis
+     - 30.3 mV
+     - 29.5 mV
+     - 30.9 mV
+     - 48.6 mV
+   * - detector, trip shift from 2 to 20 mV/us
+     - 1.52 mV
+     - 4.10 mV
+     - 3.02 mV
+     - 0.84 mV
+   * - detector, fall delay at 0.8 V/us
+     - 68.6 ns
+     - 55.5 ns
+     - 66.2 ns
+     - 53.5 ns
+   * - regulator, start-up peak
+     - 1.271 V
+     - 1.417 V
+     - 1.431 V
+     - 1.256 V
+
+Findings
+--------
+
+The rectifier and the bias cell hold their rows at every crossing.
+
+The limiter is the weak block. With fast devices, 85 C and high-value rhigh
+(fast_hot_slow_passives), its gate divider turns the clamp on from about
+2.0 V, so it takes 27.6 mA at 2.1 V and, at 1.5 V EMF and 230 uA, pulls VRECT
+down to 1.947 V and the harvester's efficiency to 71.7 %. That still meets
+the harvester row (55 %), but the clamp's trip is then inside the range that
+the regulator and the power-good flag use. The trip has to be set by a
+reference that tracks neither the devices nor the resistors, for example the
+bias cell's VREF taps, and this is listed as open.
+
+The detector misses four of its rows at the crossings: the rising trip
+(1.1849 V against 1.18 V) and the hysteresis (48.6 mV against 35 mV) at
+fast_hot_slow_passives, where the hysteresis device no longer matches the
+divider's resistors, the trip shift with ramp rate at fast_cold (4.10 mV)
+and slow_cold_fast_passives (3.02 mV) against 3 mV, and the fall delay at
+every crossing (53 to 69 ns against 50 ns), which it also misses at two
+sign-off corners. These are listed as open.
+
+The regulator's own start-up peak reaches 1.43 V with slow or fast devices
+at -40 C and low-value passives. Its rows are judged on the whole chain, and
+the chain's peak is already listed as open (vout_peak).
