@@ -378,7 +378,9 @@ confirmed by runs of the project's own benches.
      - The fit runs are at 1.6 and 1.8 V EMF, and the predicted point at
        1.5 V EMF and 230 uA is only simulated to be compared.
      - model_agreement row, and a unit test that fails if the point is among
-       the fit runs.
+       the fit runs. This covers the rectifier's model only. The model of
+       the whole front end, with the same rule for its fit over load, comes
+       with the datasheet work and is listed as open (model).
    * - R32
      - With VREF held at 0 V until 8 us, PG rose with VOUT at 0.62 V at
        typical, because the detector's reference tap lags VREF while the
