@@ -48,15 +48,27 @@ unit: deps
 run: deps netlist
 	signoff sim signoff/guevolt.toml operation --corner typical
 
-# the CI check: own tests, sign-off of every configuration, then the open items
+# the CI check: own tests, then every configuration's sign-off side by side,
+# since the rectifier's drawn checks fill the cores that the long whole-chain
+# runs leave idle
 test: unit netlist layout
-	@for config in $(CONFIGS); do \
-	    started=$$(date +%s); \
-	    signoff run $$config || exit 1; \
-	    echo "$$config wall time: $$(( $$(date +%s) - started )) s"; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@mkdir -p build
+	@started=$$(date +%s); \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/$$name.signoff.log; \
+	    [ "$$(cat build/$$name.signoff.status)" = 0 ] || failed=1; \
+	done; \
+	echo "sign-off wall time: $$(( $$(date +%s) - started )) s"; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$failed
 
 # each block's shortest bench at the corners that CI leaves out, four at a time
 CROSSINGS := slow_hot fast_cold slow_cold_fast_passives fast_hot_slow_passives

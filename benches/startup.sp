@@ -1,6 +1,6 @@
 Guevolt start-up from field-on
 .param emf=1.5 iload=100u vref=0.6 tref=0
-.param carrier=13.56meg tstop=20u
+.param carrier=13.56meg tstop='emf > 2 ? 10u : 20u'
 
 * coil and field
 bfield emf lb v='emf*sin(2*pi*carrier*time)*min(1, time*carrier/5)'
