@@ -1,8 +1,8 @@
 Guevolt full operating cycle
 .param emf=1.5 emfhigh=4 iload=200u ilight=100u vref=0.6
 .param carrier=13.56meg window='50/carrier' settle='10/carrier' edge='5/carrier'
-.param tload=20u tstrong=26u tunload=30u tweak=34u treload=35u tloss=38u tgap=1.2u
-.param tdisable=45u tenable=48u tstop=60u
+.param tload=11u tstrong=17u tunload=21u tweak=25u treload=26u tloss=29u tgap=1.2u
+.param tdisable=36u tenable=39u tstop=51u
 
 * coil and field
 * Start-up at 1.5 V EMF, the field up to 4 V and back, then a field loss.

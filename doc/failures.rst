@@ -1051,3 +1051,20 @@ The same runs show VOUT overshooting to 1.33 V at typical and 1.57 V at
 slow_cold when START sets with VRECT already at 2.5 V, so VOUT rises at
 about 2.3 V/us instead of the regulator's 1 V/us start ramp. That is in the
 regulator's start path and is listed as open.
+
+Operation run: PG lost again after start-up
+-------------------------------------------
+
+The operation bench was shortened to 51 us (the load step at 11 us instead
+of 20 us, every later event moved by the same 9 us) so that it ends well
+inside the 30 minutes that one run may take. Its run at typical took 24.5
+minutes of CPU (signoff sim, extracted rectifier) and counted one missed
+check: PG came at 5.21 us with VOUT at 1.257 V and then fell to 0 V before
+the load step, with no change of load or field. This is the ringing that
+the entry "PG dropped once after start-up" describes, back since the
+regulator's large-signal attempts changed the amplifier, and the earlier
+window (to 20 us) contained the same interval. Every other check of the
+cycle passed: VOUT within 0.9 % in all five windows, VRECT at most 2.68 V,
+LA at most 2.87 V, VOUT at most 1.314 V, PG's return after the field loss
+at 1.230 V and after enable at 1.262 V. The fix belongs to the regulator's
+amplifier (design review R21) and is listed as open.
