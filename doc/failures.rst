@@ -1064,7 +1064,7 @@ the load step, with no change of load or field. This is the ringing that
 the entry "PG dropped once after start-up" describes, back since the
 regulator's large-signal attempts changed the amplifier, and the earlier
 window (to 20 us) contained the same interval. Every other check of the
-cycle passed: VOUT within 0.9 % in all five windows, VRECT at most 2.68 V,
+cycle passed: the average of VOUT within 0.9 % of 1.2 V in all five windows, VRECT at most 2.68 V,
 LA at most 2.87 V, VOUT at most 1.314 V, PG's return after the field loss
 at 1.230 V and after enable at 1.262 V. The fix belongs to the regulator's
 amplifier (design review R21) and is listed as open.
