@@ -1066,5 +1066,12 @@ regulator's large-signal attempts changed the amplifier, and the earlier
 window (to 20 us) contained the same interval. Every other check of the
 cycle passed: the average of VOUT within 0.9 % of 1.2 V in all five windows, VRECT at most 2.68 V,
 LA at most 2.87 V, VOUT at most 1.314 V, PG's return after the field loss
-at 1.230 V and after enable at 1.262 V. The fix belongs to the regulator's
-amplifier (design review R21) and is listed as open.
+at 1.230 V and after enable at 1.262 V. A hand run of the startup deck at typical (1.5 V EMF, 100 uA, extracted
+rectifier, 12 us) shows the sequence. VOUT overshoots to 1.258 V as PG
+rises at 5.21 us, and the amplifier output is still falling from 1.18 V
+when VOUT swings 1.175, 1.233 and then 1.144 V, the last drop of 90 mV
+taking 50 ns. That edge is the release helper acting late, and PG falls on
+it although VOUT stays above 1.131 V, over the detector's static falling
+trip. PG returns at 6.9 us once the amplifier output has settled at
+0.89 V. The fix belongs to the regulator's amplifier and its helpers
+(design review R21 and R22) and is listed as open.
