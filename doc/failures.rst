@@ -1070,7 +1070,8 @@ at 1.230 V and after enable at 1.262 V. A hand run of the startup deck at typica
 rectifier, 12 us) shows the sequence. VOUT overshoots to 1.258 V as PG
 rises at 5.21 us, and the amplifier output is still falling from 1.18 V
 when VOUT swings 1.175, 1.233 and then 1.144 V, the last drop of 90 mV
-taking 50 ns. That edge is the release helper acting late, and PG falls on
+taking 50 ns. That edge is far faster than the amplifier output moves, so it
+comes from one of the helpers (not probed in this run), and PG falls on
 it although VOUT stays above 1.131 V, over the detector's static falling
 trip. PG returns at 6.9 us once the amplifier output has settled at
 0.89 V. The fix belongs to the regulator's amplifier and its helpers
