@@ -6,7 +6,7 @@ BUILT := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(BUILT:cells/%.sch=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist layout plot unit run test crossings clean
+.PHONY: all deps netlist layout plot unit run test results crossings clean
 all: netlist
 
 # Python packages, taken from the system where it has them
@@ -69,6 +69,10 @@ test: unit netlist layout
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$failed
+
+# results table of the README, from the last signoff run of guevolt
+results:
+	$(PYTHON) doc/results.py build/signoff/guevolt/spec/values.csv signoff/guevolt.toml
 
 # each block's shortest bench at the corners that CI leaves out, four at a time
 CROSSINGS := slow_hot fast_cold slow_cold_fast_passives fast_hot_slow_passives
