@@ -92,6 +92,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 520 1440 0 0 {name=MN3 w=4.5u l=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 540 1470 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 1440 0 0 {name=l50 sig_type=std_logic lab=first}
 C {lab_pin.sym} 540 1410 0 1 {name=l51 sig_type=std_logic lab=casc}
+C {sg13g2_pr/cap_cmim.sym} 520 1620 0 0 {name=CZ w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1590 0 0 {name=l155 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 520 1650 0 0 {name=l156 sig_type=std_logic lab=diode}
+T {150 fF, VOUT's slope pulled from the load mirror cancels most of the first-stage lag} 580 1610 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MC3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1830 0 1 {name=l151 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VRECT}
