@@ -270,11 +270,12 @@ confirmed by runs of the project's own benches.
      - Static hysteresis of 30 mV from the divider itself, a 1 MOhm
        first-stage feedback, an hv cascode on VRECT above the decision device
        and a wider NAND pull-up. The trips are read on a 2 mV/us ramp and
-       again at 20 mV/us. The falling decision still takes 61 ns at typical
-       and 85 ns at slow_cold against the 50 ns of the plan.
+       again at 20 mV/us. A capacitor from VOUT to the load mirror's gate
+       leads the first stage, so the falling decision takes 12, 14.5 and
+       6.6 ns at typical, slow_cold and fast_hot (signoff sim, schematic).
      - pg_static_rise, pg_static_hysteresis, pg_trip_rate_error and
        pg_fall_delay rows (detector bench); pg_field_loss, pg_hysteresis and
-       their mismatch rows. The fall delay row is listed as open.
+       their mismatch rows.
    * - R21
      - The amplifier's tail slews its output at 30 to 60 mV/us, so field and
        load steps are carried by helper loops that fight each other, and the

@@ -999,6 +999,70 @@ decision device (12 and 30 um) gave 116 to 215 ns from its gate and Miller
 load; halving the input pair or the load mirror, and a 680 kOhm feedback
 resistor, each left slow_cold with PG high below 1.10 V on the slow ramp.
 
+Detector fall delay, second attempt
+-----------------------------------
+
+An operating-point hand run at slow_cold, with VOUT held at 1.105 V,
+showed why the first stage is slow there. The tail carries only 1.09 uA
+(0.36 uA a unit), so each input device runs at 0.55 uA with 12.9 uS, while
+the first-stage output carries about 85 fF, of which 38 fF is the drain
+junction of MP2 and 18 fF the drain of MN2. In the 0.8 V/us fall that node
+climbed at only 0.78 V/us, and it still had to climb about 60 mV when VOUT
+passed the static trip.
+
+Sizing alone did little (short hand runs of the fall at slow_cold,
+schematic). With the present detector PG fell with VOUT at 1.036 V. An
+input pair of 20 um by 8 um made it 0.996 V, from the lower gm. A load
+mirror of 20 um by 2 um gave 1.060 V and one of 20 um by 1 um 1.067 V. A
+mirror of 10 um by 4 um gave 1.099 V, but the full bench then read trips
+of 1.157 and 1.189 V at slow_cold, and at fast_hot the decision device
+never let go, so PG never rose.
+
+Second attempt: a 10 um by 10 um MIM capacitor (CZ, about 150 fF) from
+VOUT to the gate of the load mirror. When VOUT falls it pulls current out
+of the mirror's diode, MN2 sinks less and the first-stage output rises
+ahead of the divided signal, so the lead cancels most of the stage's lag.
+On the 2 and 20 mV/us ramps it carries under 3 nA, so the static trips do
+not move, and the hysteresis still comes from the divider. A 7 um by 7 um
+capacitor gave 1.068 V in the same short run, and 10 um by 10 um 1.091 V,
+with the static falling trip at 1.102 V.
+
+signoff sim of the detector bench (schematic) with CZ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise (V)
+     - Hysteresis (mV)
+     - Rate error (mV)
+     - Fall delay (ns)
+   * - typical
+     - 1.1438
+     - 30.1
+     - 1.28
+     - 12.0
+   * - slow_cold
+     - 1.1325
+     - 30.3
+     - 0.57
+     - 14.5
+   * - fast_hot
+     - 1.1527
+     - 31.8
+     - 1.82
+     - 6.6
+
+The fall delay stays positive at every corner, so the lead does not
+overtake the lag and PG does not fall above the static trip on the fast
+fall. signoff sim of the fieldloss bench at slow_cold (extracted
+rectifier) now has PG fall with VOUT at 1.0185 V in both the 0.7 and the
+1.2 us loss (0.904 V before), reads 0.0009 V of PG under 1.00 V at most,
+and PG returns with VOUT at 1.117 and 1.124 V. The lead also acts on a
+rising VOUT, where it only brings PG's rise forward, and on the carrier
+ripple of VOUT in the whole chain, whose effect on the trips was not
+read on its own in these runs.
+
 Power-good bench lost VOUT at 200 uA
 ------------------------------------
 
