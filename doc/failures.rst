@@ -1060,7 +1060,8 @@ rectifier) now has PG fall with VOUT at 1.0185 V in both the 0.7 and the
 1.2 us loss (0.904 V before), reads 0.0009 V of PG under 1.00 V at most,
 and PG returns with VOUT at 1.117 and 1.124 V. At typical PG falls with
 VOUT at 1.060 V and returns at 1.121 and 1.151 V, and at fast_hot it falls
-at 1.112 V and returns at 1.164 and 1.259 V (same bench and runs kind). The lead also acts on a
+at 1.112 V and returns at 1.164 and 1.259 V (signoff sim of the same
+bench, extracted rectifier). The lead also acts on a
 rising VOUT, where it only brings PG's rise forward, and on the carrier
 ripple of VOUT in the whole chain, whose effect on the trips was not
 read on its own in these runs.
