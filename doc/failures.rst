@@ -1066,6 +1066,19 @@ rising VOUT, where it only brings PG's rise forward, and on the carrier
 ripple of VOUT in the whole chain, whose effect on the trips was not
 read on its own in these runs.
 
+The lead shows in the powergood bench at 200 uA (hand runs of its nominal
+deck, extracted rectifier, no mismatch samples). At slow_cold it reads a
+rise of 1.108 V, a fall of 1.086 V and 21.9 mV of hysteresis, with VOUT
+10.6 mV off its servo target; the same deck without CZ reads 1.162 V,
+1.073 V and 88.9 mV, 64.6 mV off target. At fast_hot it reads 1.165 V,
+1.126 V and 39.0 mV (1.7 mV off target) against 1.162 V, 1.129 V and
+33.0 mV without CZ. Where VOUT moves fast at a crossing, PG now follows
+it earlier, so the slow_cold rise keeps only 8 mV of margin to 1.10 V, and
+at fast_hot the whole-chain hysteresis grows by 6 mV, likely from the
+carrier ripple that CZ passes to the mirror. A smaller CZ (7 um by 7 um)
+trades that back for about 44 ns of fall delay at slow_cold and was not
+run through the whole chain.
+
 Power-good bench lost VOUT at 200 uA
 ------------------------------------
 
