@@ -5,7 +5,7 @@ Guevolt power-good thresholds
 .param tsettle=0.8u tstop=8.5u
 .param emf0='iload>0 ? 1.33 : 1.05'
 .param vrect0='iload>0 ? 1.34 : 1.18'
-.param gtrim=30m trimmax='iload>0 ? 150u : 30u'
+.param gtrim=10m trimmax='iload>0 ? 150u : 30u'
 .param kprop='iload>0 ? 1500 : 5000' kint='iload>0 ? 6e9 : 1.5e10'
 
 * VOUT target
@@ -25,14 +25,14 @@ rtarget target 0 1t
 * A real reader field would not do this. Below 1.2 V the regulator's
 * amplifier is saturated and the pass is at full drive, so nothing in the
 * chain sets VOUT. It follows the charge on the output capacitor, and the
-* field only sets the pass current. The trim holds VOUT on its target (30 mS
-* on the 100 pF, a few ns) and takes the steps of the regulator's helpers. The
+* field only sets the pass current. The trim holds VOUT on its target (10 mS
+* on the 100 pF, about 10 ns) and takes the steps of the regulator's helpers. The
 * field is proportional plus integral on the filtered trim, so that the trim
 * is back near zero at the crossings. With no load VRECT sits within a few mV
 * of VOUT and the field moves the rectifier current far less, hence the
 * higher field gains there. A positive trim takes load off, or feeds VOUT with
 * no load. The trim also takes the carrier ripple of the pass current, about
-* 25 uA peak at 200 uA, so its mean over about a carrier period (trimf) is
+* 8 uA peak at 200 uA, so its mean over about a carrier period (trimf) is
 * printed at both crossings with the VOUT error.
 btrim trim 0 v='1e6*max(-trimmax, min(trimmax, gtrim*(v(target)-v(vout))))'
 rfilter trim trimf 1k

@@ -1051,3 +1051,64 @@ The same runs show VOUT overshooting to 1.33 V at typical and 1.57 V at
 slow_cold when START sets with VRECT already at 2.5 V, so VOUT rises at
 about 2.3 V/us instead of the regulator's 1 V/us start ramp. That is in the
 regulator's start path and is listed as open.
+
+Power-good bench lost its target at slow_cold and with no load
+--------------------------------------------------------------
+
+With the trim and field servo above, the powergood bench still lost VOUT in
+the CI run of the whole chain. At slow_cold and 200 uA the 50 uA trim
+saturated at both crossings and VOUT was 64.6 mV off its target (88.9 mV of
+hysteresis). With no load VOUT was 49 mV (slow_cold) and 21 mV (fast_hot)
+off, and at typical the falling trip was not crossed within the run. In 8 of
+30 typical samples at 200 uA no falling trip was read, and in sample 6 PG was
+already low at the end of the 3 us settling.
+
+A hand run that held VOUT at 1.15 V with a wide trim (typical and slow_cold,
+200 uA, schematic blocks with the extracted rectifier) showed why. The
+starting field of 1.26 V left the pass 50 uA (typical) and 120 uA (slow_cold)
+short of the load, and the field integral of the old bench needed about
+2.6 us to correct that, so the trim saturated. VOUT is below the regulator's
+setpoint there, so its amplifier is saturated and the pass is at full drive.
+Nothing in the chain sets VOUT. It follows the charge on the output
+capacitor, and the field only sets the pass current, through VRECT's 200 pF
+and the amplifier output, which kept moving for microseconds. With no load
+VRECT falls to within a few mV of VOUT, below the throttle's working range.
+
+First attempt: the trim was widened to 150 uA (30 uA with no load, where a
+positive trim feeds VOUT) and the field was made proportional plus integral
+on the filtered trim (500 V/A, 1e9 V/As), starting from VRECT 1.34 V, field
+1.33 V and the amplifier output near its saturated level, with 0.8 us of
+settling. The target turned as soon as PG fell. VOUT stayed within 2.8 mV of
+its target, but the rise was read only 5.5 mV (typical) and 11.2 mV
+(slow_cold) above the fall at 200 uA (hand runs). The detector's hysteresis
+settles through its divider in about 0.6 us, so the turn is again made
+0.5 us after PG falls.
+
+Second attempt: field gains of 1500 V/A and 3e9 V/As and a 1 ns step limit.
+At typical and 200 uA the run read a fall of 1.1220 V and a rise of 1.1510 V
+(29.0 mV) with VOUT within 0.8 mV of its target and the trim at -5.0 and
+-8.1 uA. With no load it read 1.1116 and 1.1446 V (33.0 mV) within 0.5 mV,
+but the trim fed VOUT with 4.3 and 5.1 uA at the crossings, because a volt of
+field moves the rectifier current far less there (hand runs).
+
+Third attempt: the no-load field gains were raised to 5000 V/A and
+1.5e10 V/As and the integral at 200 uA to 6e9 V/As. At slow_cold and 200 uA
+the run read 1.1151 and 1.1409 V (25.8 mV) within 1.1 mV and trims of -10
+and +11 uA, through steps of 40 uA in the pass current when the regulator's
+helpers acted. With no load, the start from VRECT 1.3 V pushed VOUT to
+1.20 V, the trim saturated and wound the field down to 0.67 V, and the fall
+was read with VRECT 12 mV under VOUT and the trim feeding 4 uA (hand runs).
+
+Fourth attempt: the no-load run starts from VRECT 1.18 V and a field of
+1.05 V. At slow_cold with no load it read 1.0997 and 1.1319 V (32.2 mV) with
+VOUT within 0.03 mV and the trim at 0.9 and -0.3 uA. At fast_hot and 200 uA
+it read 1.1262 and 1.1646 V (38.3 mV) within 0.9 mV (hand runs with a 30 mS
+trim). The stiffer trim took about 25 uA of carrier ripple, and it stopped
+signoff sim at typical with a timestep error on PG at 7.6 us, so the trim is
+back at 10 mS and the trim printed at the crossings is its mean over about a
+carrier period.
+
+The run is now 8.5 us, against 11 us, with a 1 ns step limit. That covers a
+falling trip down to about 1.09 V and 40 mV of hysteresis at 20 mV/us from
+the 1.17 V start. A shorter run would need a faster ramp between the trips,
+which mismatch moves by tens of mV.
