@@ -326,9 +326,13 @@ confirmed by runs of the project's own benches.
      - The powergood bench's servo lost VOUT at 200 uA, so the falling trip
        was read on a fall of about 0.4 V/us.
      - serious
-     - The powergood bench trims the load by up to 50 uA in proportion to
-       the VOUT error and lets the field integrate the same error, and prints
-       the distance of VOUT from its target at each crossing.
+     - The powergood bench holds VOUT on its target with a fast load trim
+       and sets the field by proportional and integral action on the
+       filtered trim, so the trim is near zero at the crossings. It prints
+       the distance of VOUT from its target and the mean trim at each
+       crossing. Typical reads 1.4 mV and 0.3 mV of tracking error at
+       200 uA and no load; the other corners and the mismatch samples are
+       listed as open until they are run.
      - pg_tracking and pg_no_load_tracking rows, which fail a run that
        lost its target; pg_rise, pg_hysteresis and their mismatch rows.
    * - R27
