@@ -1112,3 +1112,16 @@ The run is now 8.5 us, against 11 us, with a 1 ns step limit. That covers a
 falling trip down to about 1.09 V and 40 mV of hysteresis at 20 mV/us from
 the 1.17 V start. A shorter run would need a faster ramp between the trips,
 which mismatch moves by tens of mV.
+
+With the bench as it stands, signoff sim at typical reads a fall of 1.1205 V
+and a rise of 1.1517 V (31.2 mV) at 200 uA with VOUT within 1.39 mV of its
+target and mean trims of -6.3 and 1.6 uA, and 1.1117 and 1.1446 V (32.9 mV)
+with no load within 0.27 mV and trims of 0.2 and 0.8 uA (schematic blocks,
+extracted rectifier). One run took 273 s of CPU at 200 uA and 241 s with no
+load, against 319 s for each before (signoff sim at typical on the same
+machine).
+
+At slow_cold and 200 uA signoff sim reads 1.1158 and 1.1419 V (26.1 mV)
+with VOUT within 1.55 mV of its target and mean trims of -7.8 and -2.4 uA.
+That run was stopped during its slow_cold mismatch samples, which were not
+read, and its no-load case was run by hand instead.
