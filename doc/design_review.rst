@@ -330,9 +330,9 @@ confirmed by runs of the project's own benches.
        and sets the field by proportional and integral action on the
        filtered trim, so the trim is near zero at the crossings. It prints
        the distance of VOUT from its target and the mean trim at each
-       crossing. Typical reads 1.4 mV and 0.3 mV of tracking error at
-       200 uA and no load; the other corners and the mismatch samples are
-       listed as open until they are run.
+       crossing. It reads at most 2.7 mV of tracking error at 200 uA and
+       0.3 mV with no load at the corners run so far; fast_hot with no load
+       and the mismatch samples are listed as open until they are run.
      - pg_tracking and pg_no_load_tracking rows, which fail a run that
        lost its target; pg_rise, pg_hysteresis and their mismatch rows.
    * - R27

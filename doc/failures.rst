@@ -1125,3 +1125,9 @@ At slow_cold and 200 uA signoff sim reads 1.1158 and 1.1419 V (26.1 mV)
 with VOUT within 1.55 mV of its target and mean trims of -7.8 and -2.4 uA.
 That run was stopped during its slow_cold mismatch samples, which were not
 read, and its no-load case was run by hand instead.
+
+Hand runs of the same deck read 1.0997 and 1.1319 V (32.2 mV) at slow_cold
+with no load, VOUT within 0.12 mV and trims of 0.5 and -1.6 uA, and 1.1240
+and 1.1615 V (37.5 mV) at fast_hot and 200 uA within 2.74 mV and trims of
+2.3 and 3.4 uA (239 s of CPU). Fast_hot with no load and the mismatch
+samples were not run with this deck.
