@@ -1103,9 +1103,9 @@ Fourth attempt: the no-load run starts from VRECT 1.18 V and a field of
 1.05 V. At slow_cold with no load it read 1.0997 and 1.1319 V (32.2 mV) with
 VOUT within 0.03 mV and the trim at 0.9 and -0.3 uA. At fast_hot and 200 uA
 it read 1.1262 and 1.1646 V (38.3 mV) within 0.9 mV (hand runs with a 30 mS
-trim). The stiffer trim took about 25 uA of carrier ripple, and it stopped
-signoff sim at typical with a timestep error on PG at 7.6 us, so the trim is
-back at 10 mS and the trim printed at the crossings is its mean over about a
+trim). The stiffer trim took about 25 uA of carrier ripple, and with it
+signoff sim at typical stopped with a timestep error on PG at 7.6 us (the
+cause was not traced), so the trim is back at 10 mS and the trim printed at the crossings is its mean over about a
 carrier period.
 
 The run is now 8.5 us, against 11 us, with a 1 ns step limit. That covers a
