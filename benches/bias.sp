@@ -4,16 +4,15 @@ Guevolt bias and flags
 .param tback='tdown+(vhigh-vlow)/rate'
 .param toff='tback+4u' ton='toff+6u'
 .param tfall='ton+15u' fallrate=1.2e6 tstop='tfall+2u'
-
-* fast fall
-* A 200 uA load alone empties the 200 pF store at about 1.2 V/us in a field
-* loss. The source steps down by the drop that this current makes across
-* rsupply, so VRECT itself falls at that rate from the first nanosecond.
 .param cstore=200p lag='3k*cstore*fallrate'
 
 * rectified rail
 * A fast rise as at field-on gives the start-up time, then slow ramps down to
-* 0.8 V and back read the flag trips without comparator lag.
+* 0.8 V and back read the flag trips without comparator lag. After EN has
+* been low and high again, VRECT falls at 1.2 V/us, as a 200 uA load alone
+* empties the 200 pF store in a field loss. The source steps down by the drop
+* that this current makes across rsupply, so VRECT falls at that rate from
+* the first nanosecond.
 vsupply supply 0 pwl(0 0 {tup} {vhigh} {thigh} {vhigh} {tdown} {vlow} {tback} {vhigh}
 + {tfall} {vhigh} {tfall+1n} {vhigh-lag} {tfall+1n+(vhigh-lag)/fallrate} 0)
 rsupply supply vrect 3k
@@ -61,6 +60,10 @@ xdiode2 ibpg ibpg ndet ndet sg13_hv_pmos w=20u l=2u ng=2 m=1
 .meas tran ioff_na find par('1e9*i(vdetector)') at='ton-20n'
 .meas tran start_off_v find v(start) at='ton-20n'
 .meas tran vrok_off_v find v(vrok) at='ton-20n'
+
+* fast fall
+* A flag that does not switch follows VRECT down, so vrok_fall_v is where
+* VROK first drops below half of VRECT, and START is read as VRECT passes 0.9 V.
 .meas tran vrok_ready_v find v(vrok) at=tfall
 .meas tran start_ready_v find v(start) at=tfall
 .meas tran vrok_fall_v find v(vrect) when par('v(vrok)-v(vrect)/2')=0 fall=1 td=tfall

@@ -353,8 +353,10 @@ confirmed by runs of the project's own benches.
        bench, where the latch held wherever VRECT stayed above 1.00 V.
      - minor
      - None.
-     - Field-loss bench (pg_field_loss rows). The 1.2 V/us fall that
-       the plan asks of the bias bench is not added yet.
+     - Field-loss bench (pg_field_loss rows), and the bias bench's
+       1.2 V/us fall (vrok_fall_v). There the flag falls at 1.011 V at
+       slow_cold but only at 0.449 V at typical and 0.765 V at fast_hot,
+       where START is not reset, against the plan's 1.00 to 1.05 V.
    * - R30
      - Once the rectifier has its layout key, every row simulates the netlist
        extracted from its GDS. The IVC drive fault patched only the

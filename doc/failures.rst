@@ -1051,3 +1051,59 @@ The same runs show VOUT overshooting to 1.33 V at typical and 1.57 V at
 slow_cold when START sets with VRECT already at 2.5 V, so VOUT rises at
 about 2.3 V/us instead of the regulator's 1 V/us start ramp. That is in the
 regulator's start path and is listed as open.
+
+Start hold too long for a slow field
+------------------------------------
+
+The slowstart bench ramps the field to 1.5 V EMF over 20 us at 100 uA. At
+slow_cold the bias loop only starts at about 17.2 us, with VRECT near 1.4 V,
+and VRECT passes the 1.65 V start trip at 17.5 us. With the 15 um square hold
+the hold node then climbed at about 0.11 V/us, VROK had not risen by 21 us
+and PG never came (signoff sim of the slowstart bench, schematic, and a hand
+run of the same deck for the waveform). VOUT takes about 1.8 us from START
+to PG at slow_cold, so START must set by about 18.2 us.
+
+The hold has two jobs with opposite needs. After the loop starts with the
+reference already there, the taps are only kicked upwards by VRECT's rise,
+which is the safe direction, so a short hold is enough. After a late
+reference the detector's reference tap must settle first. The hold is now
+split. CH (3 um square) is cleared while the loop is off and gives about
+0.6 us at slow_cold. A second node, ref_wait, is charged by a follower from
+ref_low only while VREF is missing, and is run down by a 47 nA sink on a
+10 um square MIM, so it holds the flags for about 3 us after a late
+reference and costs nothing when VREF is there from the start. A 5 um square
+MIM from VRECT to ref_low lifts ref_low with VRECT before the loop runs, so
+that the short hold cannot run out before ref_low has risen.
+
+First attempt: CH 5 um square and MRP doubled to 94 nA to win that race. The
+slowstart bench at slow_cold still read no PG within 21 us. The waveform
+showed ref_low kicked to 0.92 V as the loop started, because the larger
+MRP beat MRD at ss -40 C with VREF at 0.6 V, and it held the hold cleared
+until 18.3 us; the hold then needed 1.2 us more to reach MUH's threshold
+of about 0.9 V. Second attempt: MRP back to 23 nA and CH 3 um square. The
+slowstart bench reads 19.98 us at slow_cold (signoff sim, schematic), 17 ns
+inside the limit. With the late reference (startup bench, tref of 8 us)
+early PG reads 0.052 V at slow_cold, 0.036 V at typical and 0.008 V at
+fast_hot, and at 4 V EMF at fast_hot 0.012 V with and without the late
+reference (signoff sim, schematic).
+
+Undervoltage flag in a fast VRECT fall
+--------------------------------------
+
+The bias bench now turns EN on again after its off check and lets VRECT fall
+from 2.0 V at 1.2 V/us (1.16 to 1.23 V/us measured between 1.2 and 0.9 V).
+On the slow ramp the flag falls at 0.988, 0.997 and 1.005 V at slow_cold,
+typical and fast_hot. In the fast fall it falls at 1.011 V at slow_cold, and
+START is reset, but at typical VROK only drops below half of VRECT at
+0.449 V and at fast_hot at 0.765 V, and START is still set as VRECT passes
+0.9 V (signoff sim of the bias bench, schematic). The plan puts the flag at
+1.00 to 1.05 V.
+
+The waveform at typical shows why. The speed-up capacitor over-compensates
+the tap, which crosses the reference tap with VRECT still at 1.26 V, and
+the reference tap itself dips by 10 mV through the gate capacitance of the
+input pair. The comparator then needs about 0.3 us, so uv_good falls only
+at VRECT 0.92 V. uv_bar is pulled up by 4 MOhm alone, and by the time it
+could lift MVN's gate VRECT is too low for it, so VROK follows VRECT down
+and START is never reset. A pull-up on uv_bar that is switched by uv_good,
+with no standing current, is the likely repair; it was not tried yet.
