@@ -1081,8 +1081,8 @@ showed ref_low kicked to 0.92 V as the loop started, because the larger
 MRP beat MRD at ss -40 C with VREF at 0.6 V, and it held the hold cleared
 until 18.3 us; the hold then needed 1.2 us more to reach MUH's threshold
 of about 0.9 V. Second attempt: MRP back to 23 nA and CH 3 um square. The
-slowstart bench reads 19.98 us at slow_cold (signoff sim, schematic), 17 ns
-inside the limit. With the late reference (startup bench, tref of 8 us)
+slowstart bench reads 19.98 us at slow_cold, 17 ns inside the limit, 17.13 us
+at typical and 16.72 us at fast_hot (signoff sim, schematic). With the late reference (startup bench, tref of 8 us)
 early PG reads 0.052 V at slow_cold, 0.036 V at typical and 0.008 V at
 fast_hot, and at 4 V EMF at fast_hot 0.012 V with and without the late
 reference (signoff sim, schematic).
