@@ -112,17 +112,17 @@ C {lab_pin.sym} 1060 750 0 1 {name=l67 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1020 720 0 0 {name=l68 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1060 690 0 1 {name=l69 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 1060 720 0 1 {name=l70 sig_type=std_logic lab=VRECT}
-T {47 nA, hold released about 0.3 us after start-up, 0.6 us at ss -40 C} 1100 710 0 0 0.2 0.2 {layer=4}
+T {47 nA, hold released about 5 us after start-up or VREF} 1100 710 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 900 0 0 {name=MHN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 870 0 1 {name=l71 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1020 900 0 0 {name=l72 sig_type=std_logic lab=startup}
 C {lab_pin.sym} 1060 930 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 900 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {clears hold while the loop is off} 1100 890 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1040 1080 0 0 {name=CH w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1080 0 0 {name=CH w=15u l=15u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 1050 0 0 {name=l75 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1040 1110 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {14 fF, short so that a slow field still gets PG in time at ss -40 C} 1100 1070 0 0 0.2 0.2 {layer=4}
+T {0.34 pF, flags held off until both VREF taps settle} 1100 1070 0 0 0.2 0.2 {layer=4}
 T {unit outputs, 0.94 uA each} 1520 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MOR1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l77 sig_type=std_logic lab=IBREG}
@@ -394,13 +394,13 @@ C {lab_pin.sym} 1060 1290 0 1 {name=l901 sig_type=std_logic lab=ref_low}
 C {lab_pin.sym} 1020 1260 0 0 {name=l902 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1060 1230 0 1 {name=l903 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 1060 1260 0 1 {name=l904 sig_type=std_logic lab=VRECT}
-T {23 nA, ref_low high without VREF, more lets VRECT's start kick win over MRD at ss -40 C} 1100 1250 0 0 0.2 0.2 {layer=4}
+T {23 nA, ref_low high without VREF} 1100 1250 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1440 0 0 {name=MRD w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1410 0 1 {name=l905 sig_type=std_logic lab=ref_low}
 C {lab_pin.sym} 1020 1440 0 0 {name=l906 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1060 1470 0 1 {name=l907 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1440 0 1 {name=l908 sig_type=std_logic lab=VSS}
-T {wide, wins from VREF of about 0.55 V at ss -40 C, 0.3 V at ff 85 C} 1100 1430 0 0 0.2 0.2 {layer=4}
+T {wide, wins from VREF of about 0.55 V at ss -40 C} 1100 1430 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1620 0 0 {name=MHR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1590 0 1 {name=l909 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1020 1620 0 0 {name=l910 sig_type=std_logic lab=ref_low}
@@ -410,33 +410,3 @@ T {clears hold until VREF is there} 1100 1610 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 1040 1800 0 0 {name=CWREF C=3f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1040 1770 0 0 {name=l913 sig_type=std_logic lab=ref_low}
 C {lab_pin.sym} 1040 1830 0 0 {name=l914 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1040 1980 0 0 {name=CRL w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 1950 0 0 {name=l915 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 1040 2010 0 0 {name=l916 sig_type=std_logic lab=ref_low}
-T {ref_low rises with VRECT before the loop runs} 1100 1970 0 0 0.2 0.2 {layer=4}
-T {late reference stretch} 1000 2100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2220 0 0 {name=MRF w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2190 0 1 {name=l917 sig_type=std_logic lab=VRECT}
-C {lab_pin.sym} 1020 2220 0 0 {name=l918 sig_type=std_logic lab=ref_low}
-C {lab_pin.sym} 1060 2250 0 1 {name=l919 sig_type=std_logic lab=ref_wait}
-C {lab_pin.sym} 1060 2220 0 1 {name=l920 sig_type=std_logic lab=VSS}
-T {follower, charges ref_wait only if VREF was missing} 1100 2210 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2400 0 0 {name=MRS w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2370 0 1 {name=l921 sig_type=std_logic lab=ref_wait}
-C {lab_pin.sym} 1020 2400 0 0 {name=l922 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1060 2430 0 1 {name=l923 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 2400 0 1 {name=l924 sig_type=std_logic lab=VSS}
-T {47 nA sink} 1100 2390 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1040 2580 0 0 {name=CRW w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 2550 0 0 {name=l925 sig_type=std_logic lab=ref_wait}
-C {lab_pin.sym} 1040 2610 0 0 {name=l926 sig_type=std_logic lab=VSS}
-T {0.15 pF, about 3 us after VREF, over three of the detector's tap time constants at ff 85 C} 1100 2570 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2760 0 0 {name=MHW w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2730 0 1 {name=l927 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1020 2760 0 0 {name=l928 sig_type=std_logic lab=ref_wait}
-C {lab_pin.sym} 1060 2790 0 1 {name=l929 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 2760 0 1 {name=l930 sig_type=std_logic lab=VSS}
-T {clears hold until ref_wait has run down} 1100 2750 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 1040 2940 0 0 {name=CWRW C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1040 2910 0 0 {name=l931 sig_type=std_logic lab=ref_wait}
-C {lab_pin.sym} 1040 2970 0 0 {name=l932 sig_type=std_logic lab=VSS}
