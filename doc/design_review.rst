@@ -354,8 +354,8 @@ confirmed by runs of the project's own benches.
      - minor
      - None.
      - Field-loss bench (pg_field_loss rows), and the bias bench's
-       1.2 V/us fall (vrok_fall_v). There the flag falls at 1.011 V at
-       slow_cold but only at 0.449 V at typical and 0.765 V at fast_hot,
+       1.2 V/us fall (vrok_fall_v). There the flag falls at 1.017 V at
+       slow_cold but only at 0.448 V at typical and 0.764 V at fast_hot,
        where START is not reset, against the plan's 1.00 to 1.05 V.
    * - R30
      - Once the rectifier has its layout key, every row simulates the netlist

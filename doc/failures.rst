@@ -1066,14 +1066,14 @@ to PG at slow_cold, so START must set by about 18.2 us.
 The hold has two jobs with opposite needs. After the loop starts with the
 reference already there, the taps are only kicked upwards by VRECT's rise,
 which is the safe direction, so a short hold is enough. After a late
-reference the detector's reference tap must settle first. The hold is now
-split. CH (3 um square) is cleared while the loop is off and gives about
-0.6 us at slow_cold. A second node, ref_wait, is charged by a follower from
-ref_low only while VREF is missing, and is run down by a 47 nA sink on a
-10 um square MIM, so it holds the flags for about 3 us after a late
-reference and costs nothing when VREF is there from the start. A 5 um square
-MIM from VRECT to ref_low lifts ref_low with VRECT before the loop runs, so
-that the short hold cannot run out before ref_low has risen.
+reference the detector's reference tap must settle first. The attempts
+below split the hold. CH was cleared while the loop was off and made short.
+A second node, ref_wait, was charged by a follower from ref_low only while
+VREF was missing, and run down by a 47 nA sink on a 10 um square MIM, so it
+held the flags for about 3 us after a late reference and cost nothing when
+VREF was there from the start. A 5 um square MIM from VRECT to ref_low
+lifted ref_low with VRECT before the loop ran, so that the short hold could
+not run out before ref_low had risen.
 
 First attempt: CH 5 um square and MRP doubled to 94 nA to win that race. The
 slowstart bench at slow_cold still read no PG within 21 us. The waveform
@@ -1100,11 +1100,11 @@ Undervoltage flag in a fast VRECT fall
 --------------------------------------
 
 The bias bench now turns EN on again after its off check and lets VRECT fall
-from 2.0 V at 1.2 V/us (1.16 to 1.23 V/us measured between 1.2 and 0.9 V).
+from 2.0 V at 1.2 V/us (1.16 to 1.23 V/us measured between 1.2 and 0.9 V), with the 15 um start hold.
 On the slow ramp the flag falls at 0.988, 0.997 and 1.005 V at slow_cold,
-typical and fast_hot. In the fast fall it falls at 1.011 V at slow_cold, and
+typical and fast_hot. In the fast fall it falls at 1.017 V at slow_cold, and
 START is reset, but at typical VROK only drops below half of VRECT at
-0.449 V and at fast_hot at 0.765 V, and START is still set as VRECT passes
+0.448 V and at fast_hot at 0.764 V, and START is still set as VRECT passes
 0.9 V (signoff sim of the bias bench, schematic). The plan puts the flag at
 1.00 to 1.05 V.
 
