@@ -1082,7 +1082,10 @@ MRP beat MRD at ss -40 C with VREF at 0.6 V, and it held the hold cleared
 until 18.3 us; the hold then needed 1.2 us more to reach MUH's threshold
 of about 0.9 V. Second attempt: MRP back to 23 nA and CH 3 um square. The
 slowstart bench reads 19.98 us at slow_cold, 17 ns inside the limit, 17.13 us
-at typical and 16.72 us at fast_hot (signoff sim, schematic).
+at typical and 16.72 us at fast_hot (signoff sim, schematic). With the late
+reference (startup bench, tref of 8 us) early PG read 0.052 V at slow_cold,
+0.036 V at typical and 0.008 V at fast_hot, and at 4 V EMF at fast_hot
+0.012 V with and without the late reference (signoff sim, schematic).
 
 That second attempt broke pg_early. In the startup bench at slow_cold
 (1.5 V EMF, 100 uA, reference from the start) PG rose at 4.06 us with VOUT
@@ -1091,17 +1094,14 @@ sim, schematic), where the 15 um hold gave 9.80 us and no early PG. The short
 hold lets START set before the detector is ready at ss -40 C; the waveform
 was not read. The bias cell is back to the 15 um square hold, so the
 slowstart bench misses at slow_cold again. The split hold, with a longer
-short hold sized from that waveform, is the next attempt. With the late reference (startup bench, tref of 8 us)
-early PG reads 0.052 V at slow_cold, 0.036 V at typical and 0.008 V at
-fast_hot, and at 4 V EMF at fast_hot 0.012 V with and without the late
-reference (signoff sim, schematic).
+short hold sized from that waveform, is the next attempt.
 
 Undervoltage flag in a fast VRECT fall
 --------------------------------------
 
 The bias bench now turns EN on again after its off check and lets VRECT fall
-from 2.0 V at 1.2 V/us (1.16 to 1.23 V/us measured between 1.2 and 0.9 V), with the 15 um start hold.
-On the slow ramp the flag falls at 0.988, 0.997 and 1.005 V at slow_cold,
+from 2.0 V at 1.2 V/us (1.16 to 1.23 V/us measured between 1.2 and
+0.9 V). On the slow ramp the flag falls at 0.988, 0.997 and 1.005 V at slow_cold,
 typical and fast_hot. In the fast fall it falls at 1.017 V at slow_cold, and
 START is reset, but at typical VROK only drops below half of VRECT at
 0.448 V and at fast_hot at 0.764 V, and START is still set as VRECT passes
