@@ -1081,7 +1081,7 @@ showed ref_low kicked to 0.92 V as the loop started, because the larger
 MRP beat MRD at ss -40 C with VREF at 0.6 V, and it held the hold cleared
 until 18.3 us; the hold then needed 1.2 us more to reach MUH's threshold
 of about 0.9 V. Second attempt: MRP back to 23 nA and CH 3 um square. The
-slowstart bench reads 19.98 us at slow_cold, 17 ns inside the limit, 17.13 us
+slowstart bench read 19.98 us at slow_cold, 17 ns inside the limit, 17.13 us
 at typical and 16.72 us at fast_hot (signoff sim, schematic). With the late
 reference (startup bench, tref of 8 us) early PG read 0.052 V at slow_cold,
 0.036 V at typical and 0.008 V at fast_hot, and at 4 V EMF at fast_hot
@@ -1090,7 +1090,7 @@ reference (startup bench, tref of 8 us) early PG read 0.052 V at slow_cold,
 That second attempt broke pg_early. In the startup bench at slow_cold
 (1.5 V EMF, 100 uA, reference from the start) PG rose at 4.06 us with VOUT
 at 1.087 V, and the early-PG figure read 1.0996 V against 0.3 V (signoff
-sim, schematic), where the 15 um hold gave 9.80 us and no early PG. The short
+sim, schematic), where the row is met with the 15 um hold (PG at 9.80 us). The short
 hold lets START set before the detector is ready at ss -40 C; the waveform
 was not read. The bias cell is back to the 15 um square hold, so the
 slowstart bench misses at slow_cold again. The split hold, with a longer
