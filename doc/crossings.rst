@@ -123,7 +123,9 @@ the regulator and the power-good flag use. The trip has to be set by a
 reference that tracks neither the devices nor the resistors, for example the
 bias cell's VREF taps, and this is listed as open.
 
-The detector misses four of its rows at the crossings: the rising trip
+The detector was run at the crossings before its VOUT slope capacitor was
+added (see the failure note "Detector fall delay, second attempt"), and its
+crossings were not run again afterwards. As it stood then, it missed four of its rows at the crossings: the rising trip
 (1.1849 V against 1.18 V) and the hysteresis (48.6 mV against 35 mV) at
 fast_hot_slow_passives, where the hysteresis device no longer matches the
 divider's resistors, the trip shift with ramp rate at fast_cold (4.10 mV)

@@ -331,9 +331,9 @@ confirmed by runs of the project's own benches.
        and sets the field by proportional and integral action on the
        filtered trim, so the trim is near zero at the crossings. It prints
        the distance of VOUT from its target and the mean trim at each
-       crossing. It reads at most 2.7 mV of tracking error at 200 uA and
-       0.3 mV with no load at the corners run so far; fast_hot with no load
-       and the mismatch samples are listed as open until they are run.
+       crossing. With the detector as it now stands it reads at most 2.3 mV
+       of tracking error at 200 uA and 1.1 mV with no load at the three
+       corners (signoff sim, extracted rectifier).
      - pg_tracking and pg_no_load_tracking rows, which fail a run that
        lost its target; pg_rise, pg_hysteresis and their mismatch rows.
    * - R27
@@ -361,7 +361,8 @@ confirmed by runs of the project's own benches.
      - Field-loss bench (pg_field_loss rows), and the bias bench's
        1.2 V/us fall (vrok_fall_v). There the flag falls at 1.017 V at
        slow_cold but only at 0.448 V at typical and 0.764 V at fast_hot,
-       where START is not reset, against the plan's 1.00 to 1.05 V.
+       where START is not reset, against the plan's 1.00 to 1.05 V. The
+       uv_fast_fall row holds it and is listed as open.
    * - R30
      - Once the rectifier has its layout key, every row simulates the netlist
        extracted from its GDS. The IVC drive fault patched only the
