@@ -356,8 +356,10 @@ confirmed by runs of the project's own benches.
      - The undervoltage tap runs about 40 mV low in a fast VRECT fall, so the
        flag could reset the start latch early. Checked in the field-loss
        bench, where the latch held wherever VRECT stayed above 1.00 V.
-     - minor
-     - None.
+     - serious
+     - None yet. A pull-up on the comparator's output that is switched
+       by the comparator itself, with no standing current, is the likely
+       repair.
      - Field-loss bench (pg_field_loss rows), and the bias bench's
        1.2 V/us fall (vrok_fall_v). There the flag falls at 1.017 V at
        slow_cold but only at 0.448 V at typical and 0.764 V at fast_hot,
