@@ -1301,3 +1301,15 @@ at VRECT 0.92 V. uv_bar is pulled up by 4 MOhm alone, and by the time it
 could lift MVN's gate VRECT is too low for it, so VROK follows VRECT down
 and START is never reset. A pull-up on uv_bar that is switched by uv_good,
 with no standing current, is the likely repair; it was not tried yet.
+
+Clamp run at slow_cold without an operating point
+-------------------------------------------------
+
+In the clean-clone CI run of commit 8e9c6b3 the clamp bench at slow_cold
+stopped at once with "timestep too small" at node emf in the transient
+operating point, so the clamp and hv_stress rows had no figure there. The
+same bench ran at typical (VRECT 2.538 V, 2.884 V across the worst node or
+pair) and fast_hot (2.395 and 2.670 V), and at slow_cold before the
+detector's slope capacitor and the drawn rectifier came in (2.855 and
+3.137 V). The cause was not traced in this change, and both rows are
+listed as open.
