@@ -54,7 +54,9 @@ prints, and the last line of `make test` is the verdict.
 | function | at most 2 % | 2.42 %, missed | 3.38 % (slow_cold), missed | as above |
 | function_typical | 0 missed checks | run stopped at the 30-minute limit, missed | | as above |
 | quiescent | at most 30 uA | 28.13 uA | | as above |
-| hv_stress | at most 3.3 V | 2.88 V | slow_cold not read yet | as above |
+| clamp | at most 3.0 V | 2.54 V | slow_cold: no operating point, missed | as above |
+| hv_stress | at most 3.3 V | 2.88 V | slow_cold: no operating point, missed | as above |
+| vout_peak | at most 1.32 V | 1.331 V, missed | 1.430 V (slow_cold), missed | as above |
 | pg_delay | at most 20 us | 5.14 us | 9.69 us (slow_cold) | as above |
 | pg_early | at most 0.3 V | 0.036 V | 0.052 V (slow_cold) | as above |
 | startup_ramp | at most 20 us | 19.20 us | no PG within 21 us (slow_cold), missed | as above |
