@@ -1313,3 +1313,18 @@ pair) and fast_hot (2.395 and 2.670 V), and at slow_cold before the
 detector's slope capacitor and the drawn rectifier came in (2.855 and
 3.137 V). The cause was not traced in this change, and both rows are
 listed as open.
+
+Loop and late-reference rows at slow_cold in the clean-clone CI run
+-------------------------------------------------------------------
+
+The same CI run (commit 8e9c6b3) found two more misses at slow_cold that no
+run of this change had looked at. The loop bench at 200 uA stopped with
+"transient op failed, timestep too small", so dropout, phase_margin and
+loop_late_gain had no figure there; typical and fast_hot ran. The startup
+bench with the reference 8 us after field-on read PG at 1.099 V while VOUT
+was still under 1.10 V, as VOUT crept past the threshold; typical and
+fast_hot read at most 0.05 V. The only cell change in this run was the
+detector's slope capacitor, which lets PG follow a moving VOUT (see
+"Detector fall delay, second attempt"), so it is the first suspect for the
+late-reference case; neither cause was traced. All four rows are listed as
+open.
