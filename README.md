@@ -57,7 +57,7 @@ prints, and the last line of `make test` is the verdict.
 | clamp | at most 3.0 V | 2.54 V | slow_cold: no operating point, missed | as above |
 | hv_stress | at most 3.3 V | 2.88 V | slow_cold: no operating point, missed | as above |
 | vout_peak | at most 1.32 V | 1.331 V, missed | 1.430 V (slow_cold), missed | as above |
-| dropout, phase_margin, loop_late_gain | as specified | met at typical and fast_hot | slow_cold 200 uA: no operating point, missed | schematic |
+| dropout, phase_margin, loop_late_gain | as specified | typical and fast_hot ran (figures not read here) | slow_cold 200 uA: no operating point, missed | schematic |
 | pg_early_late_reference | at most 0.3 V | 0.05 V at most | 1.099 V (slow_cold), missed | extracted rectifier, schematic of the rest |
 | pg_delay | at most 20 us | 5.14 us | 9.69 us (slow_cold) | as above |
 | pg_early | at most 0.3 V | 0.036 V | 0.052 V (slow_cold) | as above |
