@@ -1,12 +1,14 @@
-Guevolt power-good through a field loss
-.param emf=1.5 iload=200u tgap=0.7u vref=0.6
-.param carrier=13.56meg tloss=5u tback='tloss+tgap' tstop='tback+5.5u'
+Guevolt power-good through a field loss or an enable restart
+.param emf=1.5 iload=200u tgap=0.7u tenoff=0 vref=0.6
+.param carrier=13.56meg tloss=5u tback='tloss+tgap+tenoff'
+.param tstop='tback+(tgap+tenoff > 2u ? 14u : 5.5u)'
 .param vrect0='min(2.8, 1.86*emf-0.32-2200*(iload+15u))'
 
 * coil and field
 * The field stops and returns within one carrier cycle each, and tgap is
-* the time it is fully off.
-bfield emf lb v='emf*sin(2*pi*carrier*time)*min(1, time*carrier/5)*(1-min(1, max(0, (time-tloss)*carrier))+min(1, max(0, (time-tback)*carrier-1)))'
+* the time it is fully off. With tenoff above zero the field stays on and EN
+* is held low for tenoff instead.
+bfield emf lb v='emf*sin(2*pi*carrier*time)*min(1, time*carrier/5)*(1-min(1, max(0, (time-tloss)*carrier))*(tgap>0)+min(1, max(0, (time-tback)*carrier-1))*(tgap>0))'
 rsource emf n1 200
 lcoil n1 n2 1.5u
 rcoil n2 la 4.3
@@ -21,7 +23,7 @@ xdut la lb vrect vout pg vref en 0 guevolt
 * reference and enable
 vreference vrs 0 {vref}
 rreference vrs vref 1k
-venable ens 0 1.2
+venable ens 0 pwl(0 1.2 {tloss} 1.2 {tloss+10n} {tenoff>0 ? 0 : 1.2} {tback} {tenoff>0 ? 0 : 1.2} {tback+10n} 1.2)
 renable ens en 1k
 
 * load
@@ -41,10 +43,13 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 * measurements
 * PG is judged at half of the 1.2 V rail. It must be low whenever VOUT is
 * under 1.00 V, assert again only above 1.10 V, and the rail must be back
-* within 2 % from 5 us after the field returns.
+* within 2 % from 5 us after the field returns. pg_under_v is the highest PG
+* while VOUT is under 1.10 V from the event on, on the fall and on the
+* restart alike.
 .meas tran vout_min_v min v(vout) from=tloss to=tstop
 .meas tran vrect_min_v min v(vrect) from=tloss to=tstop
 .meas tran pg_loss_v max par('v(pg)*(v(vout)<1.0)') from=tloss to=tstop
+.meas tran pg_under_v max par('v(pg)*(v(vout)<1.1)') from=tloss to=tstop
 .meas tran pg_before_v min v(pg) from='tloss-1u' to=tloss
 .meas tran vout_pg_fall_v find v(vout) when v(pg)=0.6 fall=1 td=tloss
 .meas tran vout_pg_return_v find v(vout) when v(pg)=0.6 rise=1 td=tback
