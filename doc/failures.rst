@@ -1328,3 +1328,73 @@ detector's slope capacitor, which lets PG follow a moving VOUT (see
 "Detector fall delay, second attempt"), so it is the first suspect for the
 late-reference case; neither cause was traced. All four rows are listed as
 open.
+
+Power-good early on a fast VOUT rise
+------------------------------------
+
+With VOUT rising at about 1.7 V/us, PG asserted below 1.10 V. The
+start-up at ss, 85 C and wcs passives (startup bench at the slow_cold
+corner with the temperature at 85 C, 100 uA) read PG with VOUT at
+1.099 V, and at slow_cold an enable restart (6 us with EN low, 100 uA)
+and a 4 us field loss brought PG back with VOUT at 1.027 and 1.098 V
+(signoff sim of the startup and fieldloss benches, extracted rectifier).
+The slope capacitor CZ acted in both directions. On a rise it pushed
+charge into the load mirror's diode, so MN2 pulled the first stage down
+while out_tap was still below the trip.
+
+CZ now hangs from VOUT through MZ, an hv PMOS gated by pg_bar, so the slope
+path is armed only while PG is high, where it speeds the fall. While PG is
+low its top plate floats and a rising VOUT moves no charge into the mirror.
+In the same runs PG now rises with VOUT at 1.226 V (100 uA) and 1.185 V
+(200 uA) in the start-up at ss and 85 C, at 1.239 V after the enable
+restart and at 1.232 V after the 4 us field loss at slow_cold. The detector
+bench is unchanged where the path is armed: PG falls with VOUT at 1.103,
+1.090 and 1.115 V on the 0.8 V/us fall at typical, slow_cold and fast_hot
+(13.4, 15.0 and 6.5 ns after the static trip; signoff sim, schematic).
+
+The fall is still late at slow_cold. In the 4 us field loss at 100 uA VOUT
+falls at about 0.45 V/us while VRECT drops from 2.2 to 1.2 V, and PG falls
+with VOUT at 1.062 V; in the enable restart it falls at 1.088 V. Hand runs
+of that field loss, with the detector as it was before this change and
+with the third attempt below, show the taps crossing the decision level
+with VOUT near 1.13 V and the first stage reaching the level of MN3 about
+160 ns later, against about 15 ns on the detector bench. The cause of the slower
+first stage in the chain was not traced. Four attempts at the fall were
+run and dropped, each on the detector bench at typical, slow_cold and
+fast_hot and, where named, on the field-loss bench at slow_cold.
+
+- A falling-only lead into the load mirror through a diode-connected hv
+  NMOS (MR) with a small standing sink. The standing current moved the
+  static trips 10 to 17 mV down, and after the bench's first VOUT rise its
+  node took more than 10 us to come back at slow_cold, so the 20 mV/us
+  falling trip moved 13 mV. A PMOS version referred to VRECT did nothing
+  useful, because VRECT falls with VOUT near dropout (fall delay 114 to
+  163 ns).
+- A decision device made a quarter replica of the load mirror, so that the
+  second stage trips at the balance point. The trips rose to 1.17 V as
+  expected, but the fall delay grew to 96 to 127 ns and the rate error to
+  11 to 12 mV.
+- The gated CZ at 11 um square with the reference tap raised from 0.1426
+  to 0.1436 V. On the detector bench PG fell above 1.10 V at every corner
+  (1.115, 1.102 and 1.128 V), but the field-loss fall at slow_cold only
+  moved to 1.072 V (1.078 V with 12 um, where the fall delay at fast_hot
+  went negative). The powergood bench then read 12.3 mV of hysteresis at
+  slow_cold and 200 uA, and 38.3 mV with 4.9 mV of tracking error at
+  typical, so it was taken back.
+- The reference tap given the impedance of out_tap (RR1 1062.9 um, RR2
+  334.4 um, 15 um and 30 um MIMs), so that the tail's movement couples into
+  both taps alike. The field-loss fall read 1.068 V and the rate error at
+  typical 3.21 mV.
+
+A compensated VOUT divider was also tried, because CFF against CFB leads
+the resistive ratio above about 1 MHz (an AC run of the cell puts the tap
+at 0.127 of VOUT at 1 MHz and 0.177 at 100 MHz, against 0.122 at DC). With
+CFF moved to the hysteresis node the 20 mV/us rise lagged and the rate
+error read 3.4 to 4.6 mV, and with 25 um and 63 um MIMs the tap settled
+over about 3 us, so the 20 mV/us falling trip lagged 15 mV. The divider is
+kept as it was. With the slope path off on the rise, PG rises late in the
+fast rises above, so the divider's lead does not bring it below 1.10 V in
+these runs.
+
+pg_enable_restart stays open at slow_cold and pg_field_return at slow_cold
+and typical, where PG falls with VOUT at 1.092 V in the 4 us field loss.
