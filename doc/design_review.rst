@@ -401,8 +401,3 @@ confirmed by runs of the project's own benches.
        gate sits on VRECT. The hold is now about 5 us at typical.
      - pg_early_late_reference row (startup bench with the reference
        held at 0 V until 8 us), every corner.
-   * - R34
-     - The slope capacitor let PG assert with VOUT at 1.03 to 1.10 V on fast rises.
-     - serious
-     - It is armed only while PG is high.
-     - pg_early_slow_hot, pg_enable_restart, pg_field_return rows.

@@ -1342,17 +1342,21 @@ The slope capacitor CZ acted in both directions. On a rise it pushed
 charge into the load mirror's diode, so MN2 pulled the first stage down
 while out_tap was still below the trip.
 
-CZ now hangs from VOUT through MZ, an hv PMOS gated by pg_bar, so the slope
-path is armed only while PG is high, where it speeds the fall. While PG is
-low its top plate floats and a rising VOUT moves no charge into the mirror.
-In the same runs PG now rises with VOUT at 1.226 V (100 uA) and 1.185 V
-(200 uA) in the start-up at ss and 85 C, at 1.239 V after the enable
-restart and at 1.232 V after the 4 us field loss at slow_cold. The detector
-bench is unchanged where the path is armed: PG falls with VOUT at 1.103,
-1.090 and 1.115 V on the 0.8 V/us fall at typical, slow_cold and fast_hot
-(13.4, 15.0 and 6.5 ns after the static trip; signoff sim, schematic).
+First attempt at the rise: CZ hung from VOUT through MZ, an hv PMOS gated
+by pg_bar, so that the slope path was armed only while PG is high. PG then
+rose with VOUT at 1.226 V (100 uA) and 1.185 V (200 uA) in the start-up at
+ss and 85 C, at 1.239 V after the enable restart and at 1.232 V after the
+4 us field loss at slow_cold, and the late-reference start-up read 0.051 V
+of early PG at slow_cold. The detector bench was unchanged where the path
+is armed (PG fell with VOUT at 1.103, 1.090 and 1.115 V on the 0.8 V/us
+fall). The clean-clone CI run of that change then read 5.14 % on the rail
+row at fast_hot (regulation bench, 104 mV of ripple against 19 mV), a row
+that was met, and a signoff sim of the same bench with the detector as it
+was before read 1.31 % again. The gated path was taken back, so the rise
+rows stay open with the figures of the first paragraph. Why switching CZ
+with PG moves the regulator's limit cycle was not traced.
 
-The fall is still late at slow_cold. In the 4 us field loss at 100 uA VOUT
+With the gated path, the fall was still late at slow_cold. In the 4 us field loss at 100 uA VOUT
 falls at about 0.45 V/us while VRECT drops from 2.2 to 1.2 V, and PG falls
 with VOUT at 1.062 V; in the enable restart it falls at 1.088 V. Hand runs
 of that field loss, with the detector as it was before this change and
@@ -1396,5 +1400,6 @@ kept as it was. With the slope path off on the rise, PG rises late in the
 fast rises above, so the divider's lead does not bring it below 1.10 V in
 these runs.
 
-pg_enable_restart stays open at slow_cold and pg_field_return at slow_cold
-and typical, where PG falls with VOUT at 1.092 V in the 4 us field loss.
+pg_early_slow_hot, pg_enable_restart and pg_field_return stay open with the
+figures of the detector as it was before, and the rise and the fall are
+listed there as failing.

@@ -39,11 +39,7 @@ Every bench simulates the extracted rectifier (capacitance only) and the
 schematics of the other blocks, with junction areas and estimated wire loads.
 The figures below were read from the run logs of the clean-clone CI run of
 commit 8e9c6b3 (`signoff run signoff/guevolt.toml`), which had not ended
-when this was written, so rows whose runs had not finished are marked. The
-rows from pg_early_late_reference to pg_field_loss_recovery, but for
-pg_rise_mismatch, were read
-instead from `signoff sim` runs of each bench at each corner with the
-detector's slope path armed only while PG is high (24 December 2026). Once
+when this was written, so rows whose runs had not finished are marked. Once
 a run has ended, `make results` (doc/results.py) writes the whole table from
 its values. Every row that is
 not met stands in signoff/pending with its reason and best figure, which CI
@@ -62,21 +58,21 @@ prints, and the last line of `make test` is the verdict.
 | hv_stress | at most 3.3 V | 2.88 V | slow_cold: no operating point, missed | as above |
 | vout_peak | at most 1.32 V | 1.331 V, missed | 1.430 V (slow_cold), missed | as above |
 | dropout, phase_margin, loop_late_gain | as specified | typical and fast_hot ran (figures not read here) | slow_cold 200 uA: no operating point, missed | schematic |
-| pg_early_late_reference | at most 0.3 V | 0.036 V | 0.051 V (slow_cold) | extracted rectifier, schematic of the rest |
-| pg_delay | at most 20 us | 5.20 us | 9.79 us (slow_cold) | as above |
-| pg_early | at most 0.3 V | 0.036 V | 0.051 V (slow_cold) | as above |
-| pg_early_slow_hot | at most 0.3 V | | 0.029 V (ss, 85 C, wcs passives; PG with VOUT at 1.226 V at 100 uA and 1.185 V at 200 uA) | as above |
-| pg_enable_restart | at most 0.3 V | 0.005 V | 0.98 V (slow_cold, on the fall), missed | as above |
-| pg_field_return | at most 0.3 V | 1.10 V (on the fall), missed | 1.10 V (slow_cold, on the fall), missed | as above |
-| startup_ramp | at most 20 us | 19.26 us | no PG within 21 us (slow_cold), missed | as above |
-| pg_rise | 1.10 to 1.18 V | 1.150 V | 1.165 V (fast_hot) | as above |
+| pg_early_late_reference | at most 0.3 V | 0.05 V at most | 1.099 V (slow_cold), missed | extracted rectifier, schematic of the rest |
+| pg_delay | at most 20 us | 5.14 us | 9.69 us (slow_cold) | as above |
+| pg_early | at most 0.3 V | 0.036 V | 0.052 V (slow_cold) | as above |
+| pg_early_slow_hot | at most 0.3 V | | 0.873 V (ss, 85 C, wcs passives, 100 uA; signoff sim), missed | as above |
+| pg_enable_restart | at most 0.3 V | not run | 1.10 V (slow_cold, signoff sim), missed | as above |
+| pg_field_return | at most 0.3 V | not run | 1.10 V (slow_cold, signoff sim), missed | as above |
+| startup_ramp | at most 20 us | 19.20 us | no PG within 21 us (slow_cold), missed | as above |
+| pg_rise | 1.10 to 1.18 V | 1.147 V | 1.164 V (fast_hot) | as above |
 | pg_rise_mismatch | 1.10 to 1.18 V | | sample 6 over 1.19 V, samples 8 and 19 stopped, missed | as above |
-| pg_hysteresis | 20 to 40 mV | 22.3 mV | 17.9 mV (slow_cold), missed | as above |
-| pg_static_rise | 1.10 to 1.18 V | 1.144 V | 1.133 V (slow_cold) | schematic |
-| pg_static_hysteresis | 25 to 35 mV | 30.4 mV | 32.6 mV (fast_hot) | schematic |
-| pg_fall_delay | at most 50 ns | 13.4 ns | 15.0 ns (slow_cold) | schematic |
-| pg_field_loss | at most 0.3 V | 0.0001 V | 0.0026 V (slow_cold) | extracted rectifier, schematic of the rest |
-| pg_field_loss_recovery | at most 2 % | 0.82 % | 3.61 % (fast_hot, 1.2 us gap), missed | as above |
+| pg_hysteresis | 20 to 40 mV | 21.1 mV | 16.5 mV (slow_cold), missed | as above |
+| pg_static_rise | 1.10 to 1.18 V | 1.144 V | 1.132 V (slow_cold) | schematic |
+| pg_static_hysteresis | 25 to 35 mV | 30.1 mV | 31.8 mV (fast_hot) | schematic |
+| pg_fall_delay | at most 50 ns | 12.0 ns | 14.5 ns (slow_cold) | schematic |
+| pg_field_loss | at most 0.3 V | 0.0001 V | 0.0009 V (slow_cold) | extracted rectifier, schematic of the rest |
+| pg_field_loss_recovery | at most 2 % | 0.78 % | 3.32 % (fast_hot, 0.7 us gap), missed | as above |
 | load_step_undershoot | at least 1.00 V | 1.101 V | 1.058 V (slow_cold) | as above |
 | uv_fast_fall | 1.00 to 1.05 V | 0.448 V, missed | 0.764 V (fast_hot), missed | schematic |
 | field_gap (stretch) | at most 3 % | 5.15 %, missed | 5.28 % (fast_hot), missed | extracted rectifier, schematic of the rest |
@@ -85,13 +81,10 @@ The rows that miss share two causes. The regulator's amplifier cannot slew
 fast enough for start-up, load releases and field returns (design review
 R21 and R22), so VOUT rings after start-up, overshoots after a release and
 lets PG fall after its first assertion; five attempts are recorded in
-doc/failures.rst without a repair. The power-good detector's slope path,
-which brings the falling decision under 50 ns at every corner, is armed
-only while PG is high, so PG does not rise early on a fast VOUT rise. PG
-still falls with VOUT under 1.10 V when VOUT falls fast in the whole chain
-(1.062 V at slow_cold and 1.092 V at typical in a 4 us field loss at
-100 uA), and the chain's hysteresis at 200 uA is 17.9 mV at slow_cold.
-The crossing corners are in doc/crossings.rst.
+doc/failures.rst without a repair. The detector's VOUT slope capacitor,
+which brought the falling decision under 50 ns at every corner, also lets
+PG follow a moving VOUT, and the chain's hysteresis at 200 uA drops to
+16.5 mV at slow_cold. The crossing corners are in doc/crossings.rst.
 
 ## Rectifier layout
 
