@@ -1356,16 +1356,17 @@ was before read 1.31 % again. The gated path was taken back, so the rise
 rows stay open with the figures of the first paragraph. Why switching CZ
 with PG moves the regulator's limit cycle was not traced.
 
-With the gated path, the fall was still late at slow_cold. In the 4 us field loss at 100 uA VOUT
-falls at about 0.45 V/us while VRECT drops from 2.2 to 1.2 V, and PG falls
-with VOUT at 1.062 V; in the enable restart it falls at 1.088 V. Hand runs
-of that field loss, with the detector as it was before this change and
-with the third attempt below, show the taps crossing the decision level
-with VOUT near 1.13 V and the first stage reaching the level of MN3 about
-160 ns later, against about 15 ns on the detector bench. The cause of the slower
-first stage in the chain was not traced. Four attempts at the fall were
-run and dropped, each on the detector bench at typical, slow_cold and
-fast_hot and, where named, on the field-loss bench at slow_cold.
+With the gated path, the fall was still late at slow_cold. In the 4 us
+field loss at 100 uA VOUT falls at about 0.45 V/us while VRECT drops from
+2.2 to 1.2 V, and PG falls with VOUT at 1.062 V; in the enable restart it
+falls at 1.088 V. Hand runs of that field loss, with the detector as it was
+before this change and with the third attempt below, show the taps crossing
+the decision level with VOUT near 1.13 V and the first stage reaching the
+level of MN3 about 160 ns later, against about 15 ns on the detector bench.
+The cause of the slower first stage in the chain was not traced. Four
+attempts at the fall were run and dropped, each on the detector bench at
+typical, slow_cold and fast_hot and, where named, on the field-loss bench
+at slow_cold.
 
 - A falling-only lead into the load mirror through a diode-connected hv
   NMOS (MR) with a small standing sink. The standing current moved the
