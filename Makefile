@@ -59,6 +59,7 @@ test: unit netlist layout
 	    ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; \
 	wait; \
+	times > build/signoff.times; \
 	failed=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -66,6 +67,8 @@ test: unit netlist layout
 	    [ "$$(cat build/$$name.signoff.status)" = 0 ] || failed=1; \
 	done; \
 	echo "sign-off wall time: $$(( $$(date +%s) - started )) s"; \
+	awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } } \
+	    END { printf "sign-off CPU time, every tool that it ran summed: %.0f s (%.2f h)\n", total, total / 3600 }' build/signoff.times; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$failed

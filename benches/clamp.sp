@@ -47,11 +47,9 @@ bloadb nloadb 0 i='iload*min(1, max(v(nloadb), 0)/0.2)'
 * integration.
 .option abstol=1e-10 chgtol=1e-15
 
-* Chip A starts discharged, as the operating point has the field off. Chip B
-* starts with its rail and pump capacitor near their weak-field levels, so
-* that it has settled by the step.
-.ic v(vrectb)=2.3 v(lbb)=1.15 v(xdutb.xharvester.xrectifier.vl1)=0.7
-+ v(xdutb.xharvester.xrectifier.vl2)=1.63
+* Both chips start discharged, as the operating point has the field off.
+* Chip B comes up in its weak field before the step. A partial .ic of its
+* rail and pump capacitor left no operating point at slow_cold.
 .tran 0.5n {tstop}
 .save v(la) v(lb) v(vrect) v(vout) v(pg) v(lab) v(lbb) v(vrectb) v(voutb)
 + v(xdut.xharvester.xrectifier.g1) v(xdut.xharvester.xrectifier.g2)

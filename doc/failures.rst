@@ -1311,8 +1311,19 @@ operating point, so the clamp and hv_stress rows had no figure there. The
 same bench ran at typical (VRECT 2.538 V, 2.884 V across the worst node or
 pair) and fast_hot (2.395 and 2.670 V), and at slow_cold before the
 detector's slope capacitor and the drawn rectifier came in (2.855 and
-3.137 V). The cause was not traced in this change, and both rows are
+3.137 V). The cause was not traced in that change, and both rows were
 listed as open.
+
+The cause was the second chip's start. Its rail, pump capacitor and level
+stores were set by a partial .ic, which is not consistent with the coil's
+current, and at slow_cold Newton, gmin and source stepping could not
+complete it (design review R36). The run of the gated slope path found an
+operating point there by chance of the transient fallback. Both chips now
+start discharged, and chip B comes up in its weak field before the step.
+signoff sim at slow_cold then reads VRECT 2.866 V and 3.145 V across the
+worst node or terminal pair, with the weak-field rail at 2.302 V before
+the step. Typical reads 2.666 and 2.884 V and fast_hot 2.395 and 2.671 V,
+where chip B's step now starts from its own settled rail.
 
 Loop and late-reference rows at slow_cold in the clean-clone CI run
 -------------------------------------------------------------------
