@@ -1,19 +1,28 @@
 Guevolt power-good thresholds
-.param iload=200u vref=0.6
+.param vref=0.6
 .param carrier=13.56meg
 .param vstart=1.17 vfloor=1.05 vtop=1.19 rate=20k
 .param tsettle=0.8u tstop=8.5u
-.param emf0='iload>0 ? 1.33 : 1.05'
-.param vrect0='iload>0 ? 1.34 : 1.18'
-.param gtrim=10m trimmax='iload>0 ? 150u : 30u'
-.param kprop='iload>0 ? 1500 : 5000' kint='iload>0 ? 6e9 : 1.5e10'
 
-* VOUT target
-* VOUT holds at vstart while the servo settles, then falls at 2 mV per 100 ns.
-* Half a microsecond after PG has fallen the target turns and rises at the
-* same rate to vtop. Turning at once read the rise only 5 to 11 mV above the
-* fall, because the detector's hysteresis settles through its divider in
-* about 0.6 us.
+* chain at 200 uA
+* Every number below was read from the pgchain deck at 200 uA with the
+* extracted rectifier (signoff sim at each corner, and one-off copies with a
+* wider .save). The VRECT levels are its means over one carrier period at the
+* falling and at the rising crossing. The ripple is VRECT's first five
+* harmonics at typical over ten carrier periods at each crossing, scaled by
+* each corner's fundamental (27.1, 24.0 and 33.7 mV). gripple is the fitted
+* ripple of the pass current over VRECT's, and rsource is the bench's 10 mS
+* load trim beside about 0.6 mS for the pass device.
+.param vfall_typical=1.3845 vrise_typical=1.3821 scale_typical=1 gripple_typical=0.64m
+.param vfall_slow_cold=1.5386 vrise_slow_cold=1.5399 scale_slow_cold=0.886 gripple_slow_cold=0.47m
+.param vfall_fast_hot=1.3322 vrise_fast_hot=1.3743 scale_fast_hot=1.243 gripple_fast_hot=0.92m
+.param rsource=94
+.param c1=-27.1m s1=-0.6m c2=4.3m s2=-10.0m c3=2.6m s3=4.1m
++ c4=-1.9m s4=-0.05m c5=0.12m s5=-0.26m
+
+* VOUT target, as in the pgchain bench
+* Half a microsecond after PG has fallen the target turns, because the
+* detector's hysteresis settles through its divider in about 0.6 us.
 bturn 0 turn i='(time>tsettle && v(pg)<v(vout)/2 && v(turn)<1) ? 1u : 0'
 cturn turn 0 1p
 rturn turn 0 1t
@@ -21,39 +30,42 @@ btarget 0 target i='time<tsettle ? 0 : 1p*(v(turn)<0.5 ? -rate*(v(target)>vfloor
 ctarget target 0 1p
 rtarget target 0 1t
 
-* load trim and field servo
-* A real reader field would not do this. Below 1.2 V the regulator's
-* amplifier is saturated and the pass is at full drive, so nothing in the
-* chain sets VOUT. It follows the charge on the output capacitor, and the
-* field only sets the pass current. The trim holds VOUT on its target (10 mS
-* on the 100 pF, about 10 ns) and takes the steps of the regulator's helpers. The
-* field is proportional plus integral on the filtered trim, so that the trim
-* is back near zero at the crossings. With no load VRECT sits within a few mV
-* of VOUT and the field moves the rectifier current far less, hence the
-* higher field gains there. A positive trim takes load off, or feeds VOUT with
-* no load. The trim also takes the carrier ripple of the pass current, about
-* 8 uA peak at 200 uA, so its mean over about a carrier period (trimf) is
-* printed at both crossings with the VOUT error.
-btrim trim 0 v='1e6*max(-trimmax, min(trimmax, gtrim*(v(target)-v(vout))))'
-rfilter trim trimf 1k
-cfilter trimf 0 50p
-bintegral 0 integral i='kint*1n*1u*v(trimf)'
-cintegral integral 0 1n
-rintegral integral 0 1t
-bservo field 0 v='v(integral)+kprop*1u*v(trimf)'
+* corner
+* Nothing in the header names the process, so the corner is told by its
+* temperature (-40, 27 or 85 C). A corner at any other temperature gets the
+* typical numbers.
+bslow slow 0 v='temper<0 ? 1 : 0'
+bfast fast 0 v='temper>50 ? 1 : 0'
 
-* coil and field
-bfield emf lb v='max(0, v(field))*sin(2*pi*carrier*time)'
-rsource emf n1 200
-lcoil n1 n2 1.5u
-rcoil n2 la 4.3
-rlb lb 0 1g
+* carrier ripple of VRECT
+bripple ripple 0 v='(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+(1-v(slow)-v(fast))*scale_typical)*(
++ c1*cos(2*pi*carrier*time)+s1*sin(2*pi*carrier*time)
++ +c2*cos(4*pi*carrier*time)+s2*sin(4*pi*carrier*time)
++ +c3*cos(6*pi*carrier*time)+s3*sin(6*pi*carrier*time)
++ +c4*cos(8*pi*carrier*time)+s4*sin(8*pi*carrier*time)
++ +c5*cos(10*pi*carrier*time)+s5*sin(10*pi*carrier*time))'
 
-* device under test
-.include cells/harvester.spice
-.include cells/core.spice
-.include cells/guevolt.spice
-xdut la lb vrect vout pg vref en 0 guevolt
+* VRECT level
+* It moves from the falling to the rising crossing's level after the turn,
+* slowly enough to settle a microsecond before the rise.
+bmoving moving 0 v='v(turn)>0.5 ? 1 : 0'
+rlevel moving moved 200k
+clevel moved 0 1p
+blevel level 0 v='v(slow)*(vfall_slow_cold+v(moved)*(vrise_slow_cold-vfall_slow_cold))
++ +v(fast)*(vfall_fast_hot+v(moved)*(vrise_fast_hot-vfall_fast_hot))
++ +(1-v(slow)-v(fast))*(vfall_typical+v(moved)*(vrise_typical-vfall_typical))'
+
+* rails
+* VOUT is the target behind the chain's source impedance, and the pass
+* current carries the ripple that VRECT puts across the pass device.
+bsource source 0 v='v(target)'
+rsource source vout {rsource}
+bpass 0 vout i='(v(slow)*gripple_slow_cold+v(fast)*gripple_fast_hot+(1-v(slow)-v(fast))*gripple_typical)*v(ripple)'
+xcout1 vout 0 cap_cmim w=129.1u l=129.1u
+xcout2 vout 0 cap_cmim w=129.1u l=129.1u
+xcout3 vout 0 cap_cmim w=129.1u l=129.1u
+xcout4 vout 0 cap_cmim w=129.1u l=129.1u
+bvrect vrect 0 v='v(level)+v(ripple)'
 
 * reference and enable
 vreference vrs 0 {vref}
@@ -61,53 +73,29 @@ rreference vrs vref 1k
 venable ens 0 1.2
 renable ens en 1k
 
-* load
-vload vout nload 0
-bload nload 0 i='(iload-1u*v(trim))*min(1, max(v(nload), 0)/0.2)'
+* devices under test
+xbias vrect en vref ibreg ibpg start vrok 0 bias
+xpowergood vrect vout vref ibpg vrok pg 0 powergood
+
+* regulator unit load
+xdiode ibreg ibreg vrect vrect sg13_hv_pmos w=20u l=2u ng=2 m=1
 
 * start with PG and both flags high
-* Each load starts near its own operating point, so the servo settles within
-* tsettle. At 200 uA VRECT sits 0.2 to 0.4 V above VOUT, and with no load a
-* few mV above it. The amplifier output starts near its saturated level,
-* without which the operating point fails at slow_cold with no load and the
-* fallback leaves both flags low.
-.ic v(target)={vstart} v(turn)=0 v(integral)={emf0} v(trimf)=0
-+ v(vrect)={vrect0} v(vout)={vstart}
-+ v(xdut.xharvester.xrectifier.vl1)=0.67 v(xdut.xharvester.xrectifier.vl2)={vrect0-0.63}
-+ v(xdut.xcore.start)={vrect0} v(xdut.xcore.vrok)={vrect0} v(xdut.xcore.xbias.hold)={vrect0}
-+ v(xdut.xcore.xpowergood.good)={vrect0} v(xdut.xcore.xpowergood.pg_bar)=0 v(xdut.xcore.xpowergood.kill)=0
-+ v(xdut.xcore.xpowergood.pg_supply)={vstart} v(pg)={vstart}
-+ v(xdut.xcore.xbias.uv_bar)=0 v(xdut.xcore.xbias.start_bar)=0
-+ v(xdut.xcore.xregulator.amp_out)={vrect0-0.02}
+.ic v(target)={vstart} v(turn)=0 v(vout)={vstart}
++ v(start)={vfall_typical} v(vrok)={vfall_typical} v(xbias.hold)={vfall_typical}
++ v(xbias.uv_bar)=0 v(xbias.start_bar)=0
++ v(xpowergood.good)={vfall_typical} v(xpowergood.pg_bar)=0 v(xpowergood.kill)=0
++ v(xpowergood.pg_supply)={vstart} v(pg)={vstart}
 
-* The operating point often fails when the coil pins and the IVC logic are
-* left to find their own levels, and the transient fallback that follows
-* starts the chain from nothing. LA, LB and the coil nodes start at VRECT/2,
-* and the logic in the state it holds between carrier edges.
-.ic v(la)={vrect0/2} v(n1)={vrect0/2} v(n2)={vrect0/2} v(lb)={vrect0/2}
-+ v(xdut.xharvester.xrectifier.snb)=0 v(xdut.xharvester.xrectifier.sn)={vrect0}
-+ v(xdut.xharvester.xrectifier.ond)=0 v(xdut.xharvester.xrectifier.offd)={vrect0}
-+ v(xdut.xharvester.xrectifier.spb)={vrect0} v(xdut.xharvester.xrectifier.sp)=0
-+ v(xdut.xharvester.xrectifier.pong)={vrect0} v(xdut.xharvester.xrectifier.poffg)=0
-
-* a 1 ns step limit is about 70 points a carrier cycle
 .tran 1n {tstop}
-.save v(vrect) v(vout) v(pg) v(field) v(target) v(turn) v(trim) v(trimf) v(xdut.xcore.vrok)
+.save v(vrect) v(vout) v(pg) v(target) v(turn) v(vrok)
 
-* measurements
-* PG is judged at half of VOUT, its own supply. The rise counts only after
-* the target has turned.
+* measurements, as in the pgchain bench
 .meas tran pg_settled_v find v(pg) at=tsettle
 .meas tran fall_v find v(vout) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
 .meas tran rise_v find v(vout) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
 .meas tran hysteresis_mv param='1000*(rise_v-fall_v)'
 .meas tran vrect_fall_v find v(vrect) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
 .meas tran vrect_rise_v find v(vrect) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
-.meas tran vrok_low_v min v(xdut.xcore.vrok) from=tsettle to=tstop
-* VOUT error from its target and mean load trim at each crossing
-.meas tran track_fall_mv find par('1000*(v(target)-v(vout))') when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
-.meas tran track_rise_mv find par('1000*(v(target)-v(vout))') when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
-.meas tran tracking_error_mv param='max(abs(track_fall_mv), abs(track_rise_mv))'
-.meas tran trim_fall_ua find v(trimf) when par('v(pg)-v(vout)/2')=0 fall=1 td=tsettle
-.meas tran trim_rise_ua find v(trimf) when par('v(turn)>0.5 ? v(pg)-v(vout)/2 : -1')=0 rise=1 td=tsettle
+.meas tran vrok_low_v min v(vrok) from=tsettle to=tstop
 .end
