@@ -32,13 +32,14 @@ rtarget target 0 1t
 
 * corner
 * Nothing in the header names the process, so the corner is told by its
-* temperature (-40, 27 or 85 C). A corner at any other temperature gets the
-* typical numbers.
-bslow slow 0 v='temper<0 ? 1 : 0'
-bfast fast 0 v='temper>50 ? 1 : 0'
+* temperature (-40, 27 or 85 C). At any other temperature VRECT stays at
+* zero, PG never falls and the run gives no trip.
+bslow slow 0 v='abs(temper+40)<1 ? 1 : 0'
+bfast fast 0 v='abs(temper-85)<1 ? 1 : 0'
+btypical typical 0 v='abs(temper-27)<1 ? 1 : 0'
 
 * carrier ripple of VRECT
-bripple ripple 0 v='(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+(1-v(slow)-v(fast))*scale_typical)*(
+bripple ripple 0 v='(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+v(typical)*scale_typical)*(
 + c1*cos(2*pi*carrier*time)+s1*sin(2*pi*carrier*time)
 + +c2*cos(4*pi*carrier*time)+s2*sin(4*pi*carrier*time)
 + +c3*cos(6*pi*carrier*time)+s3*sin(6*pi*carrier*time)
@@ -53,14 +54,14 @@ rlevel moving moved 200k
 clevel moved 0 1p
 blevel level 0 v='v(slow)*(vfall_slow_cold+v(moved)*(vrise_slow_cold-vfall_slow_cold))
 + +v(fast)*(vfall_fast_hot+v(moved)*(vrise_fast_hot-vfall_fast_hot))
-+ +(1-v(slow)-v(fast))*(vfall_typical+v(moved)*(vrise_typical-vfall_typical))'
++ +v(typical)*(vfall_typical+v(moved)*(vrise_typical-vfall_typical))'
 
 * rails
 * VOUT is the target behind the chain's source impedance, and the pass
 * current carries the ripple that VRECT puts across the pass device.
 bsource source 0 v='v(target)'
 rsource source vout {rsource}
-bpass 0 vout i='(v(slow)*gripple_slow_cold+v(fast)*gripple_fast_hot+(1-v(slow)-v(fast))*gripple_typical)*v(ripple)'
+bpass 0 vout i='(v(slow)*gripple_slow_cold+v(fast)*gripple_fast_hot+v(typical)*gripple_typical)*v(ripple)'
 xcout1 vout 0 cap_cmim w=129.1u l=129.1u
 xcout2 vout 0 cap_cmim w=129.1u l=129.1u
 xcout3 vout 0 cap_cmim w=129.1u l=129.1u
