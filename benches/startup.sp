@@ -1,6 +1,6 @@
 Guevolt start-up from field-on
 .param emf=1.5 iload=100u vref=0.6 tref=0
-.param carrier=13.56meg tstop='emf > 2 ? 10u : 20u'
+.param carrier=13.56meg tstop='emf > 2 ? 10u : 20u' tail=7u
 
 * coil and field
 bfield emf lb v='emf*sin(2*pi*carrier*time)*min(1, time*carrier/5)'
@@ -36,19 +36,62 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 bseen 0 seen i='1u*min(1, max(0, (v(vout)-1.1)*100))*(1-min(1, max(0, v(seen))))'
 cseen seen 0 1p
 
+* PG before the first pass
+* A measure in the control block takes no par() expression, so the product
+* is the B source that ngspice would build for one.
+bearly pg_early 0 v='v(pg)*(v(vout)<1.1)*(v(seen)<0.01)'
+
 * The chip starts discharged: the operating point has the field off.
 .tran 0.5n {tstop}
-.save v(vrect) v(vout) v(pg) v(seen)
+.save v(vrect) v(vout) v(pg) v(seen) v(pg_early)
+.csparam tstop={tstop}
+.csparam tail={tail}
+.csparam vout_target={2*vref}
+
+.control
+* run to PG, then on for the tail
+* The run pauses at the first point with PG above 0.6 V and goes on for the
+* tail. A run where PG never comes ends at tstop, and its t_pg measure fails.
+* The tail is 7 us because in the full 20 us runs VOUT came within 0.25 % of
+* its settled value 4.6 to 6.8 us after PG at the three corners, and PG's
+* fall and return after its first assertion took 1.8 us at most. The 1 ns
+* margin, and the check of PG at the pause, keep resume from starting a
+* finished or aborted run again.
+stop when v(pg) > 0.6
+run
+let last = length(time) - 1
+let tend = time[last]
+let pg_end = v(pg)[last]
+if tend lt tstop - 1n
+  if pg_end gt 0.6
+    delete all
+    let tfinal = tend + tail
+    if tfinal lt tstop
+      stop when time > $&tfinal
+    end
+    resume
+  end
+end
 
 * measurements
-* PG counts as asserted at half the 1.2 V rail.
-.meas tran t_pg when v(pg)=0.6 rise=1
-.meas tran t_pg_us param='1e6*t_pg'
-.meas tran vout_pg_v find v(vout) when v(pg)=0.6 rise=1
-.meas tran pg_early_v max par('v(pg)*(v(vout)<1.1)*(v(seen)<0.01)')
-.meas tran vout_peak_v max v(vout)
-.meas tran vrect_peak_v max v(vrect)
-.meas tran vout_late_min_v min v(vout) from='tstop-1u' to=tstop
-.meas tran vout_late_max_v max v(vout) from='tstop-1u' to=tstop
-.meas tran rail_error_pct param='100*max(abs(vout_late_min_v-2*vref), abs(vout_late_max_v-2*vref))/(2*vref)'
+* PG counts as asserted at half the 1.2 V rail. The late window is the last
+* 1 us of the run, wherever it ended.
+let tend = time[length(time) - 1]
+let tlate = tend - 1u
+meas tran t_pg when v(pg)=0.6 rise=1
+let t_pg_us = 1e6*t_pg
+print t_pg_us
+meas tran vout_pg_v find v(vout) when v(pg)=0.6 rise=1
+meas tran pg_early_v max v(pg_early)
+meas tran vout_peak_v max v(vout)
+meas tran vrect_peak_v max v(vrect)
+meas tran vout_late_min_v min v(vout) from=$&tlate to=$&tend
+meas tran vout_late_max_v max v(vout) from=$&tlate to=$&tend
+* A control-block measure keeps seven digits, which rail_error_pct inherits.
+let low = abs(vout_late_min_v - vout_target)
+let high = abs(vout_late_max_v - vout_target)
+let rail_error_pct = 100*(low + high + abs(low - high))/2/vout_target
+print rail_error_pct
+rusage
+.endc
 .end
