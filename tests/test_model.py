@@ -117,6 +117,23 @@ class Agreement(unittest.TestCase):
         self.assertNotIn(agreement.CHECK_RUN, agreement.FIT_RUNS)
         self.assertTrue(all(emf != agreement.CHECK_RUN[0] for emf, _ in agreement.FIT_RUNS))
 
+    def test_settled_runs_pass(self):
+        limit = agreement.DRIFT_LIMIT_MV
+        results = [{"drift_mv": 0.0}, {"drift_mv": 0.9 * limit}, {"drift_mv": -0.9 * limit}]
+        self.assertEqual(agreement.unsettled(["a", "b", "c"], results), [])
+
+    def test_drifting_runs_fail(self):
+        limit = agreement.DRIFT_LIMIT_MV
+        results = [{"drift_mv": 1.1 * limit}, {"drift_mv": 0.0}, {"drift_mv": -1.1 * limit},
+                   {"drift_mv": float("nan")}]
+        self.assertEqual(agreement.unsettled(["a", "b", "c", "d"], results), ["a", "c", "d"])
+
+    def test_drift_labels(self):
+        self.assertEqual(agreement.label(1.6, 100e-6), "1v6_100u")
+        self.assertEqual(agreement.label(1.5, 230e-6), "1v5_230u")
+        labels = {agreement.label(*run) for run in agreement.FIT_RUNS + [agreement.CHECK_RUN]}
+        self.assertEqual(len(labels), len(agreement.FIT_RUNS) + 1)
+
 
 if __name__ == "__main__":
     unittest.main()
