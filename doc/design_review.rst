@@ -401,3 +401,45 @@ confirmed by runs of the project's own benches.
        gate sits on VRECT. The hold is now about 5 us at typical.
      - pg_early_late_reference row (startup bench with the reference
        held at 0 V until 8 us), every corner.
+
+Drawn rectifier and whole-chain runs
+------------------------------------
+
+The review of the chain with the drawn rectifier raised these findings among
+others. The rest are listed as open in signoff/pending with their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The clamp bench's second chip started from a partial .ic that is
+       not consistent with the coil's current, and at slow_cold no
+       operating point was found, so clamp and hv_stress had no figure.
+     - serious
+     - Both chips start discharged, and the second comes up in its weak
+       field before the step. The loop bench's start needs the regulator
+       of R33 and is still open.
+     - clamp and hv_stress rows, every corner.
+   * - R39
+     - CI cost about 6 CPU-hours of ngspice, and with the rows added since
+       the clean-clone run no longer ended within its 120 minutes.
+     - serious
+     - The 30 power-good mismatch samples and the specification's
+       threshold rows run on a short deck of the bias cell and detector
+       with VRECT's level and ripple and VOUT's source impedance taken from
+       the chain. The chain keeps its own threshold rows. Start-up runs end
+       7 us after PG, and the model's runs end once VRECT has settled,
+       checked by its drift. The budget of 4 CPU-hours is not met yet.
+     - CPU figure printed at the end of `make test`.
+   * - P1
+     - PG asserted below 1.10 V on fast VOUT rises and fell late on fast
+       falls, because the detector's slope capacitor follows dV/dt.
+     - serious
+     - Open after four recorded attempts.
+     - pg_early_slow_hot, pg_enable_restart, pg_field_return.

@@ -1415,3 +1415,34 @@ these runs.
 pg_early_slow_hot, pg_enable_restart and pg_field_return stay open with the
 figures of the detector as it was before, and the rise and the fall are
 listed there as failing.
+
+CI over its 120 minutes
+-----------------------
+
+The clean-clone CI run of commit 9636a49 took 7148 s of sign-off wall time
+on 8 cores, and the next submitted run did not end within the 120 minutes
+that CI allows. The runs summed about 52,000 s of ngspice time while eight
+shared the cores, about 7.4 CPU-hours at the rate of a run alone, against
+6.1 hours before the rows for a fast VOUT came in. The largest shares were
+startup (14 runs), powergood (36 runs, 30 of them mismatch samples on the
+whole chain), fieldloss (12 runs) and the model (15 runs).
+
+The power-good trips now run on a short deck of the bias cell and detector,
+with VRECT's level and ripple and VOUT's source impedance read from the
+chain at each corner: about 18 s a run against 270 to 330 s for the chain
+on a shared machine. It does not copy the field servo's moves, and it reads
+the hysteresis 7.4 mV higher at typical and 8.4 mV higher at slow_cold than
+the chain, and within 1.2 mV at fast_hot. Replaying the chain's VOUT and
+VRECT into it gives the chain's figures within 0.7 mV. The chain's trips
+stay rows of their own (pgchain bench). Start-up runs end 7 us after PG,
+which saves about 40 % of a run at typical and 13 % at slow_cold, and the
+model's runs end once VRECT has settled, which saves about 12 % of their
+simulated time. Ending the long field-loss events after PG's return was
+tried and taken back, since a run paused near EN's edge did not converge
+when resumed. KLU instead of Sparse 1.3 took 113.6 s against 115.9 s for
+3 us of the start-up, so the solver is no way out.
+
+The model runs' drift check also showed that the loaded check run at
+slow_cold was still rising in its window at 12 us (9.5 mV of drift), so its
+VRECT read 6.2 mV low. It now runs 15.5 us, and vrect_error_pct reads
+1.72 % there against 2.04 %.
