@@ -37,45 +37,66 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 Every bench simulates the extracted rectifier (capacitance only) and the
 schematics of the other blocks, with junction areas and estimated wire loads.
-The figures below were read from the run logs of the clean-clone CI run of
-commit 8e9c6b3 (`signoff run signoff/guevolt.toml`), which had not ended
-when this was written, so rows whose runs had not finished are marked. Once
-a run has ended, `make results` (doc/results.py) writes the whole table from
-its values. Every row that is
-not met stands in signoff/pending with its reason and best figure, which CI
-prints, and the last line of `make test` is the verdict.
+The table below was written by `make results` (doc/results.py) from the
+values of the clean-clone CI run of commit 8cb24d3 (`.ci/run`, which ran
+`signoff run` on every configuration). "Met on the schematic" means that the
+row's bench simulates at least one block from its schematic, and the
+Netlist column says which. Every row
+that is not met stands in signoff/pending with its reason and best figure,
+which CI prints, and the last line of `make test` is the verdict. That run
+ended SIGNOFF OPEN for guevolt and SIGNOFF PASS for the rectifier in 5728 s
+of wall time on 8 cores, with 42,262 s of CPU time summed over every tool
+that sign-off ran (45,918 s of ngspice run time summed over the run logs).
 
-| Row | Limit | Typical | Worst | Netlist |
-|---|---|---|---|---|
-| efficiency | at least 55 % | 77.32 % | 71.75 % (fast_hot) | extracted (rectifier configuration) |
-| harvester_efficiency | at least 55 % | 77.19 % | 71.40 % (fast_hot) | extracted rectifier, schematic limiter |
-| rail | at most 2 % | 0.41 % | 1.31 % (fast_hot) | extracted rectifier, schematic of the rest |
-| rail_mismatch | at most 2 % | | 5.46 % (sample 4 of 10), missed | as above |
-| function | at most 2 % | 2.42 %, missed | 3.38 % (slow_cold), missed | as above |
-| function_typical | 0 missed checks | run stopped at the 30-minute limit, missed | | as above |
-| quiescent | at most 30 uA | 28.13 uA | | as above |
-| clamp | at most 3.0 V | 2.54 V | slow_cold: no operating point, missed | as above |
-| hv_stress | at most 3.3 V | 2.88 V | slow_cold: no operating point, missed | as above |
-| vout_peak | at most 1.32 V | 1.331 V, missed | 1.430 V (slow_cold), missed | as above |
-| dropout, phase_margin, loop_late_gain | as specified | typical and fast_hot ran (figures not read here) | slow_cold 200 uA: no operating point, missed | schematic |
-| pg_early_late_reference | at most 0.3 V | 0.05 V at most | 1.099 V (slow_cold), missed | extracted rectifier, schematic of the rest |
-| pg_delay | at most 20 us | 5.14 us | 9.69 us (slow_cold) | as above |
-| pg_early | at most 0.3 V | 0.036 V | 0.052 V (slow_cold) | as above |
-| pg_early_slow_hot | at most 0.3 V | | 0.873 V (ss, 85 C, wcs passives, 100 uA; signoff sim), missed | as above |
-| pg_enable_restart | at most 0.3 V | not run | 1.10 V (slow_cold, signoff sim), missed | as above |
-| pg_field_return | at most 0.3 V | not run | 1.10 V (slow_cold, signoff sim), missed | as above |
-| startup_ramp | at most 20 us | 19.20 us | no PG within 21 us (slow_cold), missed | as above |
-| pg_rise | 1.10 to 1.18 V | 1.147 V | 1.164 V (fast_hot) | as above |
-| pg_rise_mismatch | 1.10 to 1.18 V | | sample 6 over 1.19 V, samples 8 and 19 stopped, missed | as above |
-| pg_hysteresis | 20 to 40 mV | 21.1 mV | 16.5 mV (slow_cold), missed | as above |
-| pg_static_rise | 1.10 to 1.18 V | 1.144 V | 1.132 V (slow_cold) | schematic |
-| pg_static_hysteresis | 25 to 35 mV | 30.1 mV | 31.8 mV (fast_hot) | schematic |
-| pg_fall_delay | at most 50 ns | 12.0 ns | 14.5 ns (slow_cold) | schematic |
-| pg_field_loss | at most 0.3 V | 0.0001 V | 0.0009 V (slow_cold) | extracted rectifier, schematic of the rest |
-| pg_field_loss_recovery | at most 2 % | 0.78 % | 3.32 % (fast_hot, 0.7 us gap), missed | as above |
-| load_step_undershoot | at least 1.00 V | 1.101 V | 1.058 V (slow_cold) | as above |
-| uv_fast_fall | 1.00 to 1.05 V | 0.448 V, missed | 0.764 V (fast_hot), missed | schematic |
-| field_gap (stretch) | at most 3 % | 5.15 %, missed | 5.28 % (fast_hot), missed | extracted rectifier, schematic of the rest |
+| Row | Limit | Typical | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| efficiency | at least 55 % | 77.32 % | 71.75 % (fast_hot emf=1.5 iload=230u) | extracted | met |
+| efficiency_typical | at least 65 % | 77.32 % | 77.32 % (typical emf=1.5 iload=230u) | extracted | met (stretch) |
+| model_agreement | at most 5 % | 1.114 % | 1.718 % (slow_cold) | extracted | met |
+| rail | at most 2 % | 0.4055 % | 1.308 % (fast_hot emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| rail_mismatch | at most 2 % |  | 5.461 % (typical emf=1.5 iload=200u sample 4), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| dropout | at most 2 % | | no value | | not measured |
+| phase_margin | at least 45 deg | | no value | | not measured |
+| function | at most 2 % | 2.422 % | 5.596 % (fast_hot), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| function_typical | at most 0 | 2 | 2 (typical), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| quiescent | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| field_gap | at most 3 % | 5.146 % | 5.279 % (fast_hot emf=2 iload=50u), missed | extracted rectifier, schematic of the rest | missed on the schematic (stretch) |
+| clamp | at most 3.0 V | 2.666 V | 2.866 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| hv_stress | at most 3.3 V | 2.884 V | 3.145 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_delay | at most 20 us | 5.139 us | 9.687 us (slow_cold emf=1.5 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_early | at most 0.3 V | 0.03621 V, 0.03398 V | 0.05151 V (slow_cold emf=1.5 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
+| startup_ramp | at most 20 us | | no value | | not measured |
+| pg_rise | 1.1 to 1.18 V | 1.15 V | 1.162 V (fast_hot) | schematic | met on the schematic |
+| pg_rise_mismatch | 1.1 to 1.18 V |  | 1.176 V (typical sample 8) | schematic | met on the schematic |
+| pg_hysteresis | 20 to 40 mV | 28.5 mV | 36.2 mV (fast_hot) | schematic | met on the schematic |
+| pg_hysteresis_mismatch | 20 to 40 mV |  | 25.37 mV (typical sample 24) | schematic | met on the schematic |
+| harvester_efficiency | at least 55 % | 77.19 % | 71.4 % (fast_hot emf=1.5 iload=230u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss | at most 0.3 V | 1.057e-05 V, 0.0001241 V | 0.0008502 V (slow_cold emf=1.5 iload=200u tgap=1.2u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss_return | at least 1.1 V | 1.121 V, 1.151 V | 1.117 V (slow_cold emf=1.5 iload=200u tgap=0.7u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss_recovery | at most 2 % | 0.7027 %, 0.7798 % | 5.495 % (fast_hot emf=1.5 iload=200u tgap=0.7u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| startup_full_load | at most 20 us | 5.279 us | 10.21 us (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| startup_full_load_rail | at most 2 % | 0.4228 % | 0.4228 % (typical emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_no_load_rise | 1.1 to 1.18 V | 1.143 V | 1.154 V (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_no_load_hysteresis | 20 to 40 mV | 29.68 mV | 34.17 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| vout_peak | at most 1.32 V | 1.331 V | 1.43 V (slow_cold emf=4 iload=200u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| vout_peak_sequence | at most 1.32 V | 1.299 V | 1.482 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_hold_sequence | at least 0.6 V | -0.01162 V | -0.01514 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| loop_late_gain | at most 0 dB | | no value | | not measured |
+| bias_startup | at most 3 us | 2.388 us | 2.503 us (slow_cold) | schematic | met on the schematic |
+| uv_fast_fall | 1.0 to 1.05 V | 0.4482 V | 0.4482 V (typical), missed | schematic | missed on the schematic |
+| load_step_undershoot | at least 1.0 V | 1.101 V | 1.058 V (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_early_slow_hot | at most 0.3 V |  | 1.1 V (slow_cold emf=1.5 iload=200u temp=85), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_enable_restart | at most 0.3 V | 0.002763 V | 1.1 V (slow_cold emf=1.5 iload=100u tenoff=6u tgap=0), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_field_return | at most 0.3 V | 1.1 V | 1.1 V (slow_cold emf=1.5 iload=100u tgap=4u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_early_late_reference | at most 0.3 V | 0.03621 V | 1.099 V (slow_cold emf=1.5 iload=100u tref=8u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_tracking | at most 5 mV | 2.235 mV | 2.235 mV (typical) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_chain_rise | 1.1 to 1.18 V | 1.147 V | 1.164 V (fast_hot) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_chain_hysteresis | 20 to 40 mV | 21.06 mV | 16.46 mV (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_no_load_tracking | at most 5 mV | 0.2901 mV | 1.094 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_static_rise | 1.1 to 1.18 V | 1.144 V | 1.153 V (fast_hot) | schematic | met on the schematic |
+| pg_static_hysteresis | 25 to 35 mV | 30.14 mV | 31.77 mV (fast_hot) | schematic | met on the schematic |
+| pg_trip_rate_error | at most 3 mV | 1.277 mV | 1.819 mV (fast_hot) | schematic | met on the schematic |
+| pg_fall_delay | at most 50 ns | 11.99 ns | 14.47 ns (slow_cold) | schematic | met on the schematic |
 
 The rows that miss share two causes. The regulator's amplifier cannot slew
 fast enough for start-up, load releases and field returns (design review
@@ -83,8 +104,25 @@ R21 and R22), so VOUT rings after start-up, overshoots after a release and
 lets PG fall after its first assertion; five attempts are recorded in
 doc/failures.rst without a repair. The detector's VOUT slope capacitor,
 which brought the falling decision under 50 ns at every corner, also lets
-PG follow a moving VOUT, and the chain's hysteresis at 200 uA drops to
-16.5 mV at slow_cold. The crossing corners are in doc/crossings.rst.
+PG follow a moving VOUT. PG then asserts below 1.10 V when VOUT rises fast
+(pg_early_slow_hot) and falls late when it falls fast (pg_enable_restart,
+pg_field_return), and in the whole chain at 200 uA, where the field servo
+moves VRECT by about 150 mV/us just before the falling crossing, the
+hysteresis drops to 16.5 mV at slow_cold (pg_chain_hysteresis). The crossing
+corners are in doc/crossings.rst.
+
+The specification's power-good threshold rows and their 30 mismatch samples
+read a short deck of the bias cell and detector (powergood bench), with
+VRECT's level and carrier ripple and VOUT's source impedance taken from the
+chain at each corner. The whole chain with its load trim and field servo
+(pgchain bench) keeps its own rows with the same limits. The startup bench
+ends each run 7 us after PG first rises through 0.6 V, or at 20 us (10 us
+at 4 V EMF) if PG never comes, and its rail figures are read over the last
+1 us of that run. The model's transistor runs end once VRECT has settled,
+and the model fails any run whose VRECT moves by more than 0.5 mV between
+the two halves of its 50-cycle window. `make test` prints the CPU time of
+its sign-off runs at the end, against a budget of 4 CPU-hours that is not
+met yet (signoff/pending).
 
 ## Rectifier layout
 
