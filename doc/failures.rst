@@ -1430,19 +1430,25 @@ whole chain), fieldloss (12 runs) and the model (15 runs).
 The power-good trips now run on a short deck of the bias cell and detector,
 with VRECT's level and ripple and VOUT's source impedance read from the
 chain at each corner: about 18 s a run against 270 to 330 s for the chain
-on a shared machine. It does not copy the field servo's moves, and it reads
+on a shared machine (signoff sim at each corner, schematic bias and
+detector against the chain with the extracted rectifier). It does not copy the field servo's moves, and it reads
 the hysteresis 7.4 mV higher at typical and 8.4 mV higher at slow_cold than
 the chain, and within 1.2 mV at fast_hot. Replaying the chain's VOUT and
 VRECT into it gives the chain's figures within 0.7 mV. The chain's trips
 stay rows of their own (pgchain bench). Start-up runs end 7 us after PG,
-which saves about 40 % of a run at typical and 13 % at slow_cold, and the
+which saves about 40 % of a run's time steps at typical and 13 % at
+slow_cold (hand runs of the startup deck, extracted rectifier), and the
 model's runs end once VRECT has settled, which saves about 12 % of their
 simulated time. Ending the long field-loss events after PG's return was
 tried and taken back, since a run paused near EN's edge did not converge
 when resumed. KLU instead of Sparse 1.3 took 113.6 s against 115.9 s for
-3 us of the start-up, so the solver is no way out.
+3 us of the start-up (hand runs of the typical startup deck of that CI
+run, side by side), so the solver is no way out.
 
 The model runs' drift check also showed that the loaded check run at
 slow_cold was still rising in its window at 12 us (9.5 mV of drift), so its
 VRECT read 6.2 mV low. It now runs 15.5 us, and vrect_error_pct reads
-1.72 % there against 2.04 %.
+1.72 % there against 2.04 % (clean-clone CI run of 8cb24d3). The
+efficiency rows still read the rectifier bench at 12 us, which at
+slow_cold gave 78.02 % from the same unsettled window; the settled check
+run of the model in that CI run reads 78.63 %.

@@ -108,7 +108,8 @@ PG follow a moving VOUT. PG then asserts below 1.10 V when VOUT rises fast
 (pg_early_slow_hot) and falls late when it falls fast (pg_enable_restart,
 pg_field_return), and in the whole chain at 200 uA, where the field servo
 moves VRECT by about 150 mV/us just before the falling crossing, the
-hysteresis drops to 16.5 mV at slow_cold (pg_chain_hysteresis). The crossing
+hysteresis drops to 16.46 mV at slow_cold (pg_chain_hysteresis, in the
+CI run of the table below). The crossing
 corners are in doc/crossings.rst.
 
 The specification's power-good threshold rows and their 30 mismatch samples
