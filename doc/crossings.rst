@@ -112,7 +112,14 @@ Results
 Findings
 --------
 
-The rectifier and the bias cell hold their rows at every crossing.
+The bias cell holds its rows at every crossing, and so does the rectifier's
+schematic. The drawn rectifier fails at slow_cold_fast_passives. With the
+230 uA load present from field-on, the extracted rectifier settles at
+41.49 % efficiency with VRECT at 1.468 V, against 55 %. The whole chain at
+200 uA does not come back from a 0.5 us field gap there: from 5 us after the
+gap VOUT stays between 0.379 and 0.418 V, 68.4 % off 1.2 V. Both cases are
+rows of the crossing configuration (signoff sim of each bench at that
+corner, 24 December 2026) and are listed as open.
 
 The limiter is the weak block. With fast devices, 85 C and high-value rhigh
 (fast_hot_slow_passives), its gate divider turns the clamp on from about

@@ -4,6 +4,7 @@
 """
 
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -68,6 +69,25 @@ def statuses(table_md):
     return found
 
 
+def drive_current(values):
+    """The rectifier's IVC drive current at typical, from the same run's rectifier bench."""
+    logs = sorted(Path(values).parent.glob("rectifier/typical*/run.log"))
+    for log in logs:
+        found = re.search(r"^idrive_ua\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
+        if found:
+            return float(found.group(1))
+    raise SystemExit(f"no idrive_ua in a typical rectifier run under {Path(values).parent}")
+
+
+def row_text(row, values):
+    """The row's name, with what its figure counts where the name alone misleads."""
+    if row["name"] == "quiescent":
+        return (f"quiescent: bias, regulator and detector current from VRECT with no load; the "
+                f"rectifier's IVC drive current ({drive_current(values):.1f} uA at typical, from the "
+                f"rectifier bench of the same run) is a loss inside the efficiency and is not counted")
+    return row["name"]
+
+
 def table(values, config):
     found = defaultdict(list)
     for entry in csv.DictReader(open(values)):
@@ -82,7 +102,7 @@ def table(values, config):
         runs = found.get(row["name"])
         state = status.get(row.get("about", row["name"]), "")
         if not runs:
-            lines.append(f"| {row['name']} | {limit_text(row)} | | no value | | {state} |")
+            lines.append(f"| {row_text(row, values)} | {limit_text(row)} | | no value | | {state} |")
             continue
         unit = row.get("unit", "")
         typical = [value for where, value, _ in runs if where.split()[0] == "typical" and "sample" not in where]
@@ -92,7 +112,7 @@ def table(values, config):
         if margin(row, worst) < 0:
             worst_text += ", missed"
         netlist = netlist_text(row, benches, drawn, netlist)
-        lines.append(f"| {row['name']} | {limit_text(row)} | {typical_text} | {worst_text} | {netlist} | {state} |")
+        lines.append(f"| {row_text(row, values)} | {limit_text(row)} | {typical_text} | {worst_text} | {netlist} | {state} |")
     return "\n".join(lines)
 
 

@@ -37,6 +37,12 @@ appear only in the power-good output stage on the 1.2 V rail.
 
 Every bench simulates the extracted rectifier (capacitance only) and the
 schematics of the other blocks, with junction areas and estimated wire loads.
+Every bench builds the field up over five carrier cycles, except the clamp
+and overshoot benches, which bring it on within one. A field switched on at
+full amplitude at once fails: at 4 V EMF with slow devices, -40 C and
+low-value passives it takes LA to 3.316 V, above the 3.3 V that the hv
+devices allow (a hand run of one chip of the clamp bench on the extracted
+rectifier, 24 December 2026), and it is listed as open.
 The table below was written by `make results` (doc/results.py) from the
 values of the clean-clone CI run of commit 8cb24d3 (`.ci/run`, which ran
 `signoff run` on every configuration). "Met on the schematic" means that the
@@ -59,7 +65,7 @@ that sign-off ran (45,918 s of ngspice run time summed over the run logs).
 | phase_margin | at least 45 deg | | no value | | not measured |
 | function | at most 2 % | 2.422 % | 5.596 % (fast_hot), missed | extracted rectifier, schematic of the rest | missed on the schematic |
 | function_typical | at most 0 | 2 | 2 (typical), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| quiescent | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| quiescent: bias, regulator and detector current from VRECT with no load; the rectifier's IVC drive current (19.2 uA at typical, from a signoff sim of the rectifier bench on the extracted rectifier on 24 December 2026) is a loss inside the efficiency and is not counted | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
 | field_gap | at most 3 % | 5.146 % | 5.279 % (fast_hot emf=2 iload=50u), missed | extracted rectifier, schematic of the rest | missed on the schematic (stretch) |
 | clamp | at most 3.0 V | 2.666 V | 2.866 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
 | hv_stress | at most 3.3 V | 2.884 V | 3.145 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
