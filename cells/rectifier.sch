@@ -98,12 +98,12 @@ C {lab_pin.sym} 860 1290 0 1 {name=l61 sig_type=std_logic lab=OFFD}
 C {lab_pin.sym} 820 1260 0 0 {name=l62 sig_type=std_logic lab=OND}
 C {lab_pin.sym} 860 1230 0 1 {name=l63 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 860 1260 0 1 {name=l64 sig_type=std_logic lab=VDRV}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=SW12 w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=SW12 w=60u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l65 sig_type=std_logic lab=VL1}
 C {lab_pin.sym} 820 0 0 0 {name=l66 sig_type=std_logic lab=OND}
 C {lab_pin.sym} 860 30 0 1 {name=l67 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 860 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {G1 to VL1 in 1 ns} 900 -10 0 0 0.2 0.2 {layer=4}
+T {60 um: holds G1 at VL1 against M1 drain coupling with 0.8 V of drive at VRECT 1.47 V, ss, -40 C} 900 -10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 180 0 0 {name=SW11 w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 150 0 1 {name=l69 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 820 180 0 0 {name=l70 sig_type=std_logic lab=OFFD}
@@ -187,12 +187,12 @@ C {lab_pin.sym} 2120 1110 0 1 {name=l125 sig_type=std_logic lab=POFFG}
 C {lab_pin.sym} 2080 1080 0 0 {name=l126 sig_type=std_logic lab=PONG}
 C {lab_pin.sym} 2120 1050 0 1 {name=l127 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 2120 1080 0 1 {name=l128 sig_type=std_logic lab=VDRV}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=SW22 w=20u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=SW22 w=80u l=0.4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l129 sig_type=std_logic lab=VL2}
 C {lab_pin.sym} 1660 0 0 0 {name=l130 sig_type=std_logic lab=PONG}
 C {lab_pin.sym} 1700 -30 0 1 {name=l131 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1700 0 0 1 {name=l132 sig_type=std_logic lab=VDRV}
-T {G2 to VL2 in 1 ns} 1740 -10 0 0 0.2 0.2 {layer=4}
+T {80 um: passes VL2 with 0.75 V of drive at VRECT 1.47 V, ss, -40 C} 1740 -10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 180 0 0 {name=SW21 w=20u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 1 {name=l133 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1660 180 0 0 {name=l134 sig_type=std_logic lab=POFFG}

@@ -31,11 +31,12 @@ shortest bench was run once at four more corners:
      - wcs
 
 The runs were made with ``make crossings`` (benches/crossings.toml, which
-is not part of ``make test``), on the schematic netlists of every block,
-including the rectifier, on 23 December 2026. The harvester bench was added
-to the list after the first pass and run with the same command line for
-that bench alone. The regulator bench feeds the regulator from ideal
-sources, so it shows the regulator's own margins and not the chain's.
+is not part of ``make test``). The rectifier and harvester rows are from the
+extracted rectifier as now drawn, run with that command line for those two
+benches on 24 December 2026. The other rows are from the schematic netlists
+of 23 December 2026, and those blocks have not changed since. The regulator
+bench feeds the regulator from ideal sources, so it shows the regulator's
+own margins and not the chain's.
 
 Results
 -------
@@ -49,20 +50,20 @@ Results
      - slow_cold_fast_passives
      - fast_hot_slow_passives
    * - rectifier, efficiency at 1.5 V EMF and 230 uA
-     - 77.93 %
-     - 79.42 %
-     - 78.58 %
-     - 78.65 %
+     - 75.62 %
+     - 76.99 %
+     - 77.26 %
+     - 75.43 %
    * - rectifier, VRECT
-     - 1.937 V
-     - 2.014 V
-     - 1.978 V
-     - 1.984 V
+     - 1.874 V
+     - 2.001 V
+     - 1.967 V
+     - 1.935 V
    * - harvester (rectifier and limiter), efficiency
-     - 77.76 %
-     - 79.29 %
-     - 78.47 %
-     - 71.66 %
+     - 75.42 %
+     - 76.86 %
+     - 77.29 %
+     - 73.73 %
    * - limiter, current at 2.1 V
      - 0.50 uA
      - 0.50 uA
@@ -112,19 +113,17 @@ Results
 Findings
 --------
 
-The bias cell holds its rows at every crossing, and so does the rectifier's
-schematic. The drawn rectifier fails at slow_cold_fast_passives. With the
-230 uA load present from field-on, the extracted rectifier settles at
-41.49 % efficiency with VRECT at 1.468 V, against 55 %. The whole chain at
-200 uA does not come back from a 0.5 us field gap there: from 5 us after the
-gap VOUT stays between 0.379 and 0.418 V, 68.4 % off 1.2 V. Both cases are
-rows of the crossing configuration (signoff sim of each bench at that
-corner, 24 December 2026) and are listed as open.
+The rectifier, drawn and extracted, and the bias cell hold their rows at
+every crossing. The rectifier bench loads the doubler from field-on, and at
+slow_cold_fast_passives the crossing configuration also runs the whole chain
+through a 0.5 us field gap at 200 uA: its signoff run on 24 December 2026
+read 77.26 % efficiency and VOUT within 0.64 % of 1.2 V from 5 us after the
+gap, both on the extracted rectifier.
 
 The limiter is the weak block. With fast devices, 85 C and high-value rhigh
 (fast_hot_slow_passives), its gate divider turns the clamp on from about
-2.0 V, so it takes 27.6 mA at 2.1 V and, at 1.5 V EMF and 230 uA, pulls VRECT
-down to 1.947 V and the harvester's efficiency to 71.7 %. That still meets
+2.0 V, so it takes 27.6 mA at 2.1 V and, at 1.5 V EMF and 230 uA, takes the
+harvester's efficiency to 73.73 % against the rectifier's 75.43 %. That still meets
 the harvester row (55 %), but the clamp's trip is then inside the range that
 the regulator and the power-good flag use. The trip has to be set by a
 reference that tracks neither the devices nor the resistors, for example the

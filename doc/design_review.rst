@@ -437,6 +437,13 @@ others. The rest are listed as open in signoff/pending with their rows.
        7 us after PG, and the model's runs end once VRECT has settled,
        checked by its drift. The budget of 4 CPU-hours is not met yet.
      - CPU figure printed at the end of `make test`.
+   * - R40
+     - Drawn rectifier loaded from field-on settled at 41.5 % at
+       slow_cold_fast_passives, and the chain stayed down after a field
+       gap: the level switches lacked drive.
+     - serious
+     - SW12 60 um, SW22 80 um.
+     - crossing configuration's two rows.
    * - P1
      - PG asserted below 1.10 V on fast VOUT rises and fell late on fast
        falls, because the detector's slope capacitor follows dV/dt.

@@ -1452,3 +1452,45 @@ VRECT read 6.2 mV low. It now runs 15.5 us, and vrect_error_pct reads
 efficiency rows still read the rectifier bench at 12 us, which at
 slow_cold gave 78.02 % from the same unsettled window; the settled check
 run of the model in that CI run reads 78.63 %.
+
+Drawn rectifier's weak state at slow_cold_fast_passives
+-------------------------------------------------------
+
+With slow devices, -40 C and low-value passives, the extracted rectifier
+with its 230 uA load present from field-on settled at 41.49 % efficiency
+and VRECT 1.468 V (signoff sim of the crossing configuration), against
+78.58 % for the schematic, and the whole chain at 200 uA did not come back
+from a 0.5 us field gap: VOUT stayed between 0.379 and 0.418 V. The
+crossings had been run on schematic netlists only.
+
+Cause: the level switches that put each stored level on its device's gate
+had too little drive at that VRECT. SW22, the PMOS that passes VL2 onto
+M2's gate, has its gate at VSS and its source at VL2, about 0.75 V at
+VRECT 1.47 V, under its threshold with slow devices at -40 C, so M2's gate
+stayed near VRECT and LA rose 0.66 V above VRECT through M2's junction.
+SW12, the NMOS that passes VL1 onto M1's gate, has about 0.8 V of drive
+with its body effect, and let M1's drain lift the gate to 0.93 V while LA
+rose, so M1 conducted backwards until the LA sense tripped near 0.9 V. The
+drawn switches' junction and wire capacitance tipped the start-up into
+this state, where the schematic's passed through.
+
+Attempts, each a hand run of the extracted netlist with the switch fingers
+repeated, in the rectifier bench and the fieldloss deck at that corner:
+
+1. SW22 three times as wide: the rectifier bench read 77.10 % (77.39 % at
+   typical, 71.55 % at fast_hot), but after the gap the chain stayed at
+   VRECT 1.48 V with M1's gate lifted to 0.93 V each cycle, and VOUT fell
+   to 0.64 V by 25 us. Twice as wide read 70.4 % in the rectifier bench.
+2. SW22 four times and SW12 three times as wide: the chain came back after
+   VRECT had stood near 1.50 V for 2.5 us. With SW12 four times as wide
+   the row read 4.68 %, as VOUT rang after the slow return.
+3. SW22 four times (80 um) and SW12 six times (60 um) as wide: the chain
+   came back with VOUT within 0.58 %. Twice the latch pull-ups that drive
+   SW12 on top of this read 0.63 % and was left out.
+
+Fix: SW12 is 60 um and SW22 80 um, redrawn and extracted clean in DRC and
+LVS. The signoff run of the crossing configuration reads 77.26 % and
+0.64 %. The larger switches cost drive charge: the rectifier
+configuration's signoff run reads 76.72 / 77.58 / 70.05 % at typical /
+slow_cold / fast_hot, against 77.32 / 78.02 / 71.75 % before, and the IVC
+drive current at typical is 21.9 uA against 19.2 uA.

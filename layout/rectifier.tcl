@@ -395,7 +395,7 @@ proc rhigh {name l x y} {
 # next to the LA exit.
 set cellN {
     {SW11 nmos 5   0.45 2 G1  OFFD VSS  VSS}
-    {SW12 nmos 5   0.45 2 VL1 OND  G1   VSS}
+    {SW12 nmos 5   0.45 12 VL1 OND  G1   VSS}
     {MR1  nmos 2   0.45 1 VL1 VL1  VSS  VSS}
     {MNB2 nmos 1   0.45 1 OFFD OND VSS  VSS}
     {MPB2 pmos 4   0.4  1 OFFD OND NB   VDRV}
@@ -415,7 +415,7 @@ set cellN {
 # left end, next to both exits
 set cellP {
     {SW21 pmos 10  0.4  2 G2  POFFG VDRV VDRV}
-    {SW22 pmos 10  0.4  2 VL2 PONG G2   VDRV}
+    {SW22 pmos 10  0.4  8 VL2 PONG G2   VDRV}
     {MR2  pmos 4   0.45 1 VL2 VL2  VDRV VDRV}
     {MSN3 nmos 0.5 3    1 SPB LA   VSS  VSS}
     {MSP3 pmos 8   0.4  1 SPB LA   VDRV VDRV}

@@ -65,7 +65,7 @@ that sign-off ran (45,918 s of ngspice run time summed over the run logs).
 | phase_margin | at least 45 deg | | no value | | not measured |
 | function | at most 2 % | 2.422 % | 5.596 % (fast_hot), missed | extracted rectifier, schematic of the rest | missed on the schematic |
 | function_typical | at most 0 | 2 | 2 (typical), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| quiescent: bias, regulator and detector current from VRECT with no load; the rectifier's IVC drive current (19.2 uA at typical, from a signoff sim of the rectifier bench on the extracted rectifier on 24 December 2026) is a loss inside the efficiency and is not counted | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| quiescent: bias, regulator and detector current from VRECT with no load; the rectifier's IVC drive current (21.9 uA at typical, from the signoff run of the rectifier configuration on 24 December 2026) is a loss inside the efficiency and is not counted | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
 | field_gap | at most 3 % | 5.146 % | 5.279 % (fast_hot emf=2 iload=50u), missed | extracted rectifier, schematic of the rest | missed on the schematic (stretch) |
 | clamp | at most 3.0 V | 2.666 V | 2.866 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
 | hv_stress | at most 3.3 V | 2.884 V | 3.145 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
@@ -147,16 +147,16 @@ rows. All other blocks are still simulated from their schematics.
 
 The picture is made by layout/plot.py from the GDS. The drawn rectifier is
 DRC and LVS clean, and its extracted netlist (capacitance only) is what
-every bench simulates. Efficiency at 1.5 V EMF and 230 uA, extracted from
-the last signoff run of the rectifier configuration, against the schematic
-with its wire-load estimates from the last signoff sim runs before the
-layout:
+every bench simulates. Efficiency at 1.5 V EMF and 230 uA with the load
+present from field-on, extracted from the signoff run of the rectifier
+configuration on 24 December 2026, against the schematic, which has no
+wire loads, from signoff sim of the same bench on that day:
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| typical | 77.3 % | 78.6 % |
-| slow_cold | 78.0 % | 77.0 % |
-| fast_hot | 71.8 % | 73.4 % |
+| typical | 76.7 % | 78.3 % |
+| slow_cold | 77.6 % | 78.3 % |
+| fast_hot | 70.0 % | 72.0 % |
 
 ## Building and testing
 
