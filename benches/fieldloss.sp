@@ -37,23 +37,44 @@ bload nload 0 i='iload*min(1, max(v(nload), 0)/0.2)'
 + v(xdut.xcore.start)={vrect0} v(xdut.xcore.vrok)={vrect0} v(xdut.xcore.xbias.hold)={vrect0}
 + v(xdut.xcore.xregulator.amp_out)=1.0
 
+* PG while VOUT is under 1.00 V and 1.10 V, for the measures below
+bpglow pg_low 0 v='v(pg)*(v(vout)<1.0)'
+bpgunder pg_under 0 v='v(pg)*(v(vout)<1.1)'
+
 .tran 0.5n {tstop}
-.save v(vrect) v(vout) v(pg)
+.save v(vrect) v(vout) v(pg) v(pg_low) v(pg_under)
+.csparam tloss={tloss}
 
 * measurements
 * PG is judged at half of the 1.2 V rail. It must be low whenever VOUT is
 * under 1.00 V, assert again only above 1.10 V, and the rail must be back
-* within 2 % from 5 us after the field returns. pg_under_v is the highest PG
-* while VOUT is under 1.10 V from the event on, on the fall and on the
-* restart alike.
+* within 2 % from 5 us after the field returns.
 .meas tran vout_min_v min v(vout) from=tloss to=tstop
 .meas tran vrect_min_v min v(vrect) from=tloss to=tstop
-.meas tran pg_loss_v max par('v(pg)*(v(vout)<1.0)') from=tloss to=tstop
-.meas tran pg_under_v max par('v(pg)*(v(vout)<1.1)') from=tloss to=tstop
+.meas tran pg_loss_v max v(pg_low) from=tloss to=tstop
 .meas tran pg_before_v min v(pg) from='tloss-1u' to=tloss
 .meas tran vout_pg_fall_v find v(vout) when v(pg)=0.6 fall=1 td=tloss
 .meas tran vout_pg_return_v find v(vout) when v(pg)=0.6 rise=1 td=tback
 .meas tran vout_late_min_v min v(vout) from='tback+5u' to=tstop
 .meas tran vout_late_max_v max v(vout) from='tback+5u' to=tstop
 .meas tran rail_error_pct param='100*max(abs(vout_late_min_v-2*vref), abs(vout_late_max_v-2*vref))/(2*vref)'
+
+* pg_return_v judges the return alone: the highest PG while VOUT is under
+* 1.10 V, from the time PG has fallen below 0.3 V after the event until
+* VOUT next reaches 1.10 V. Where PG never falls or VOUT never comes back,
+* its measures fail and the run gives no figure.
+.control
+run
+let t_pg_low = -1
+let t_vout_back = -1
+meas tran t_pg_low when v(pg)=0.3 fall=1 td=$&tloss
+if t_pg_low gt 0
+  meas tran t_vout_back when v(vout)=1.1 rise=1 td=$&t_pg_low
+end
+if t_vout_back gt 0
+  meas tran pg_return_v max v(pg_under) from=$&t_pg_low to=$&t_vout_back
+end
+rusage
+quit
+.endc
 .end
