@@ -92,10 +92,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 520 1440 0 0 {name=MN3 w=4.5u l=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 540 1470 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 1440 0 0 {name=l50 sig_type=std_logic lab=first}
 C {lab_pin.sym} 540 1410 0 1 {name=l51 sig_type=std_logic lab=casc}
-C {sg13g2_pr/cap_cmim.sym} 520 1620 0 0 {name=CZ w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 520 1590 0 0 {name=l155 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 520 1650 0 0 {name=l156 sig_type=std_logic lab=diode}
-T {150 fF, VOUT's slope pulled from the load mirror cancels most of the first-stage lag} 580 1610 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MC3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1830 0 1 {name=l151 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VRECT}
@@ -256,3 +252,17 @@ C {sg13g2_pr/cap_cpara.sym} 3640 1800 0 0 {name=CW11 C=2f model=cparasitic spice
 C {lab_pin.sym} 3640 1770 0 0 {name=l147 sig_type=std_logic lab=pg_supply}
 C {lab_pin.sym} 3640 1830 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {cascode on VRECT, keeps good off the Miller load of first and works with VOUT at 0 V} 580 1790 0 0 0.2 0.2 {layer=4}
+T {slope path, armed while PG is high} 480 1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1980 0 0 {name=MZ w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2010 0 1 {name=l201 sig_type=std_logic lab=slope}
+C {lab_pin.sym} 500 1980 0 0 {name=l202 sig_type=std_logic lab=pg_bar}
+C {lab_pin.sym} 540 1950 0 1 {name=l203 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 540 1980 0 1 {name=l204 sig_type=std_logic lab=VOUT}
+T {off while PG is low, so a rising VOUT cannot bring PG forward} 580 1970 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 520 2160 0 0 {name=CZ w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 0 {name=l205 sig_type=std_logic lab=slope}
+C {lab_pin.sym} 520 2190 0 0 {name=l206 sig_type=std_logic lab=diode}
+T {150 fF, a falling VOUT pulled from the load mirror cancels most of the first-stage lag} 580 2150 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 3640 1980 0 0 {name=CW12 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 3640 1950 0 0 {name=l213 sig_type=std_logic lab=slope}
+C {lab_pin.sym} 3640 2010 0 0 {name=l214 sig_type=std_logic lab=VSS}

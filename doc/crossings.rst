@@ -34,7 +34,8 @@ The runs were made with ``make crossings`` (benches/crossings.toml, which
 is not part of ``make test``). The rectifier and harvester rows are from the
 extracted rectifier as now drawn, run with that command line for those two
 benches on 24 December 2026. The other rows are from the schematic netlists
-of 23 December 2026, and those blocks have not changed since. The regulator
+of 23 December 2026, and those blocks have not changed since, except the
+detector, whose rows are from 24 December 2026. The regulator
 bench feeds the regulator from ideal sources, so it shows the regulator's
 own margins and not the chain's.
 
@@ -85,25 +86,25 @@ Results
      - 0.993 / 1.054 V
      - 1.003 / 1.041 V
    * - detector, static rise and fall
-     - 1.1309 / 1.1005 V
-     - 1.1514 / 1.1219 V
-     - 1.1254 / 1.0944 V
-     - 1.1849 / 1.1363 V
+     - 1.1307 / 1.1006 V
+     - 1.1521 / 1.1218 V
+     - 1.1253 / 1.0945 V
+     - 1.1859 / 1.1366 V
    * - detector, static hysteresis
+     - 30.1 mV
      - 30.3 mV
-     - 29.5 mV
-     - 30.9 mV
-     - 48.6 mV
+     - 30.8 mV
+     - 49.3 mV
    * - detector, trip shift from 2 to 20 mV/us
-     - 1.52 mV
-     - 4.10 mV
-     - 3.02 mV
-     - 0.84 mV
+     - 1.29 mV
+     - 3.29 mV
+     - 2.40 mV
+     - 1.99 mV
    * - detector, fall delay at 0.8 V/us
-     - 68.6 ns
-     - 55.5 ns
-     - 66.2 ns
-     - 53.5 ns
+     - 10.5 ns
+     - 15.1 ns
+     - 14.5 ns
+     - 2.6 ns
    * - regulator, start-up peak
      - 1.271 V
      - 1.417 V
@@ -129,15 +130,13 @@ the regulator and the power-good flag use. The trip has to be set by a
 reference that tracks neither the devices nor the resistors, for example the
 bias cell's VREF taps, and this is listed as open.
 
-The detector was run at the crossings before its VOUT slope capacitor was
-added (see the failure note "Detector fall delay, second attempt"), and its
-crossings were not run again afterwards. As it stood then, it missed four of its rows at the crossings: the rising trip
-(1.1849 V against 1.18 V) and the hysteresis (48.6 mV against 35 mV) at
-fast_hot_slow_passives, where the hysteresis device no longer matches the
-divider's resistors, the trip shift with ramp rate at fast_cold (4.10 mV)
-and slow_cold_fast_passives (3.02 mV) against 3 mV, and the fall delay at
-every crossing (53 to 69 ns against 50 ns), which it also misses at two
-sign-off corners. These are listed as open.
+The detector rows are from its schematic with the slope path armed only
+while PG is high, run with ``make crossings``'s command line for the
+detector bench on 24 December 2026. It misses three of its rows there: the
+rising trip (1.1859 V against 1.18 V) and the hysteresis (49.3 mV against
+35 mV) at fast_hot_slow_passives, where the hysteresis device no longer
+matches the divider's resistors, and the trip shift with ramp rate at
+fast_cold (3.29 mV against 3 mV). These are listed as open.
 
 The regulator's own start-up peak reaches 1.43 V with slow or fast devices
 at -40 C and low-value passives. Its rows are judged on the whole chain, and

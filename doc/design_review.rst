@@ -445,8 +445,9 @@ others. The rest are listed as open in signoff/pending with their rows.
      - SW12 60 um, SW22 80 um.
      - crossing configuration's two rows.
    * - P1
-     - PG asserted below 1.10 V on fast VOUT rises and fell late on fast
-       falls, because the detector's slope capacitor follows dV/dt.
+     - PG asserted below 1.10 V on fast VOUT rises, because the detector's
+       slope capacitor follows dV/dt.
      - serious
-     - Open after four recorded attempts.
-     - pg_early_slow_hot, pg_enable_restart, pg_field_return.
+     - CZ armed through MZ only while PG is high.
+     - pg_early_slow_hot, pg_enable_restart, pg_field_return,
+       pg_early_late_reference.

@@ -1494,3 +1494,40 @@ LVS. The signoff run of the crossing configuration reads 77.26 % and
 configuration's signoff run reads 76.72 / 77.58 / 70.05 % at typical /
 slow_cold / fast_hot, against 77.32 / 78.02 / 71.75 % before, and the IVC
 drive current at typical is 21.9 uA against 19.2 uA.
+
+Power-good early on a fast VOUT rise, second attempt
+----------------------------------------------------
+
+The gated slope path of the first attempt is back: CZ hangs from VOUT
+through MZ, an hv PMOS gated by pg_bar, so a rising VOUT cannot push the
+load mirror while PG is low, and a falling one still can while PG is high.
+That attempt had been taken back because the clean-clone CI run then read
+5.14 % on the rail row at fast_hot (104 mV of ripple).
+
+Why the rail moved: at fast_hot the regulation bench's regulator leaves its
+start, with the amplifier output set to 1.0 V, cycling between its
+overshoot clamp and undershoot path at about 120 mV peak to peak. The cycle
+stops at a time that small changes move, and VOUT then settles over about
+4 us (25, 10, 5.6 and 3.2 mV peak to peak in successive microseconds). The
+8 us run reads what is left in its last 50 carrier cycles. With the
+rectifier as now drawn and the detector as it was, the cycle stopped at
+4.0 us and the bench read 22.8 mV (1.71 %); with the gated path it stopped
+at 2.0 us and read 7.7 mV (0.32 %) (16 us hand runs of the signoff deck,
+extracted rectifier). With the detector as it was and only the amplifier's
+starting voltage moved to 0.95 or 1.05 V, the same bench read 4.3 and
+14.3 mV. The detector only moves the moment at which the regulator's start
+cycle ends; in the CI run that broke the row it had not ended within the
+window. The cause is the regulator's large signal between its helpers
+(design review R21 and R22), which rail_mismatch and function still list,
+and it is not mended by this change.
+
+With the gated path and the rectifier as now drawn (signoff sim of each
+bench, extracted rectifier): PG rises with VOUT at 1.226 V (100 uA) and
+1.185 V (200 uA) in the start-up at ss and 85 C, where it read 1.099 V
+before, and the highest PG while VOUT is under 1.10 V is 0.029 V there.
+On the return after EN is held low for 6 us it is 0.087 V at slow_cold,
+0.005 V at typical and 0.001 V at fast_hot; on the return after a 4 us
+field loss 0.071, 0.128 and 0.010 V; with the reference 8 us late 0.051 V
+at slow_cold and 0.036 V at typical. The power-good, pgchain and detector
+rows hold at every corner, and the chain's hysteresis at 200 uA now reads
+25.2, 25.7 and 39.2 mV at slow_cold, typical and fast_hot.

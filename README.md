@@ -104,19 +104,15 @@ that sign-off ran (45,918 s of ngspice run time summed over the run logs).
 | pg_trip_rate_error | at most 3 mV | 1.277 mV | 1.819 mV (fast_hot) | schematic | met on the schematic |
 | pg_fall_delay | at most 50 ns | 11.99 ns | 14.47 ns (slow_cold) | schematic | met on the schematic |
 
-The rows that miss share two causes. The regulator's amplifier cannot slew
+The rows that miss share one cause. The regulator's amplifier cannot slew
 fast enough for start-up, load releases and field returns (design review
 R21 and R22), so VOUT rings after start-up, overshoots after a release and
-lets PG fall after its first assertion; five attempts are recorded in
-doc/failures.rst without a repair. The detector's VOUT slope capacitor,
-which brought the falling decision under 50 ns at every corner, also lets
-PG follow a moving VOUT. PG then asserts below 1.10 V when VOUT rises fast
-(pg_early_slow_hot) and falls late when it falls fast (pg_enable_restart,
-pg_field_return), and in the whole chain at 200 uA, where the field servo
-moves VRECT by about 150 mV/us just before the falling crossing, the
-hysteresis drops to 16.46 mV at slow_cold (pg_chain_hysteresis, in the
-CI run of the table below). The crossing
-corners are in doc/crossings.rst.
+lets PG fall after its first assertion; five attempts are recorded in the
+design failure notes without a repair. The detector's VOUT slope
+capacitor, which brings the falling decision under 50 ns at every corner,
+is armed only while PG is high, so a fast VOUT rise cannot bring PG
+forward. The crossing corners are in the crossing notes (Crossing
+corners).
 
 The specification's power-good threshold rows and their 30 mismatch samples
 read a short deck of the bias cell and detector (powergood bench), with
