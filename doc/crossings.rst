@@ -117,9 +117,9 @@ Findings
 The rectifier, drawn and extracted, and the bias cell hold their rows at
 every crossing. The rectifier bench loads the doubler from field-on, and at
 slow_cold_fast_passives the crossing configuration also runs the whole chain
-through a 0.5 us field gap at 200 uA: its signoff run on 24 December 2026
-read 77.26 % efficiency and VOUT within 0.64 % of 1.2 V from 5 us after the
-gap, both on the extracted rectifier.
+through a 0.5 us field gap at 200 uA: the clean-clone CI run of commit
+c1e5bb5 read 77.26 % efficiency and VOUT within 0.73 % of 1.2 V from 5 us
+after the gap, both on the extracted rectifier.
 
 The limiter is the weak block. With fast devices, 85 C and high-value rhigh
 (fast_hot_slow_passives), its gate divider turns the clamp on from about

@@ -1489,9 +1489,9 @@ repeated, in the rectifier bench and the fieldloss deck at that corner:
    SW12 on top of this read 0.63 % and was left out.
 
 Fix: SW12 is 60 um and SW22 80 um, redrawn and extracted clean in DRC and
-LVS. The signoff run of the crossing configuration reads 77.26 % and
+LVS. The signoff run of the crossing configuration read 77.26 % and
 0.64 %. The larger switches cost drive charge: the rectifier
-configuration's signoff run reads 76.72 / 77.58 / 70.05 % at typical /
+configuration's signoff run read 76.72 / 77.58 / 70.05 % at typical /
 slow_cold / fast_hot, against 77.32 / 78.02 / 71.75 % before, and the IVC
 drive current at typical is 21.9 uA against 19.2 uA.
 

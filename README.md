@@ -40,69 +40,71 @@ schematics of the other blocks, with junction areas and estimated wire loads.
 Every bench builds the field up over five carrier cycles, except the clamp
 and overshoot benches, which bring it on within one. A field switched on at
 full amplitude at once fails: at 4 V EMF with slow devices, -40 C and
-low-value passives it takes LA to 3.316 V, above the 3.3 V that the hv
+low-value passives it takes LA to 3.306 V, above the 3.3 V that the hv
 devices allow (a hand run of one chip of the clamp bench on the extracted
 rectifier, 24 December 2026), and it is listed as open.
 The table below was written by `make results` (doc/results.py) from the
-values of the clean-clone CI run of commit 8cb24d3 (`.ci/run`, which ran
+values of the clean-clone CI run of commit c1e5bb5 (`.ci/run`, which ran
 `signoff run` on every configuration). "Met on the schematic" means that the
 row's bench simulates at least one block from its schematic, and the
-Netlist column says which. Every row
-that is not met stands in signoff/pending with its reason and best figure,
-which CI prints, and the last line of `make test` is the verdict. That run
-ended SIGNOFF OPEN for guevolt and SIGNOFF PASS for the rectifier in 5728 s
-of wall time on 8 cores, with 42,262 s of CPU time summed over every tool
-that sign-off ran (45,918 s of ngspice run time summed over the run logs).
+Netlist column says which. Every row that is not met stands in
+signoff/pending with its reason and best figure, which CI prints, and the
+last line of `make test` is the verdict. In that run every row read as in
+the table, and its sign-off took 3056 s of wall time on 8 cores, with
+22,944 s of CPU time summed over every tool that it ran (26,410 s of
+ngspice run time summed over the run logs). The crossing configuration's
+two rows at slow_cold_fast_passives read 77.26 % efficiency with the load
+from field-on and 0.73 % of VOUT error after a 0.5 us field gap, both met.
 
 | Row | Limit | Typical | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| efficiency | at least 55 % | 77.32 % | 71.75 % (fast_hot emf=1.5 iload=230u) | extracted | met |
-| efficiency_typical | at least 65 % | 77.32 % | 77.32 % (typical emf=1.5 iload=230u) | extracted | met (stretch) |
-| model_agreement | at most 5 % | 1.114 % | 1.718 % (slow_cold) | extracted | met |
-| rail | at most 2 % | 0.4055 % | 1.308 % (fast_hot emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
-| rail_mismatch | at most 2 % |  | 5.461 % (typical emf=1.5 iload=200u sample 4), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| efficiency | at least 55 % | 76.72 % | 70.05 % (fast_hot emf=1.5 iload=230u) | extracted | met |
+| efficiency_typical | at least 65 % | 76.72 % | 76.72 % (typical emf=1.5 iload=230u) | extracted | met (stretch) |
+| model_agreement | at most 5 % | 0.7392 % | 1.209 % (slow_cold) | extracted | met |
+| rail | at most 2 % | 0.3952 % | 0.4557 % (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| rail_mismatch | at most 2 % |  | 5.258 % (typical emf=1.5 iload=200u sample 9), missed | extracted rectifier, schematic of the rest | missed on the schematic |
 | dropout | at most 2 % | | no value | | not measured |
 | phase_margin | at least 45 deg | | no value | | not measured |
-| function | at most 2 % | 2.422 % | 5.596 % (fast_hot), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| function | at most 2 % | 2.459 % | 5.271 % (fast_hot), missed | extracted rectifier, schematic of the rest | missed on the schematic |
 | function_typical | at most 0 | 2 | 2 (typical), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| quiescent: bias, regulator and detector current from VRECT with no load; the rectifier's IVC drive current (21.9 uA at typical, from the signoff run of the rectifier configuration on 24 December 2026) is a loss inside the efficiency and is not counted | at most 30 uA | 28.13 uA | 28.13 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
-| field_gap | at most 3 % | 5.146 % | 5.279 % (fast_hot emf=2 iload=50u), missed | extracted rectifier, schematic of the rest | missed on the schematic (stretch) |
-| clamp | at most 3.0 V | 2.666 V | 2.866 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
-| hv_stress | at most 3.3 V | 2.884 V | 3.145 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_delay | at most 20 us | 5.139 us | 9.687 us (slow_cold emf=1.5 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_early | at most 0.3 V | 0.03621 V, 0.03398 V | 0.05151 V (slow_cold emf=1.5 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
+| quiescent: bias, regulator and detector current from VRECT with no load; the rectifier's IVC drive current (21.9 uA at typical, from the rectifier bench of the same run) is a loss inside the efficiency and is not counted | at most 30 uA | 28.12 uA | 28.12 uA (typical emf=1.5 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| field_gap | at most 3 % | 5.149 % | 5.287 % (fast_hot emf=2 iload=50u), missed | extracted rectifier, schematic of the rest | missed on the schematic (stretch) |
+| clamp | at most 3.0 V | 2.667 V | 2.903 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| hv_stress | at most 3.3 V | 2.877 V | 3.137 V (slow_cold emf=4 iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_delay | at most 20 us | 5.212 us | 9.803 us (slow_cold emf=1.5 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_early | at most 0.3 V | 0.03647 V, 0.03474 V | 0.05117 V (slow_cold emf=4 iload=100u) | extracted rectifier, schematic of the rest | met on the schematic |
 | startup_ramp | at most 20 us | | no value | | not measured |
-| pg_rise | 1.1 to 1.18 V | 1.15 V | 1.162 V (fast_hot) | schematic | met on the schematic |
-| pg_rise_mismatch | 1.1 to 1.18 V |  | 1.176 V (typical sample 8) | schematic | met on the schematic |
-| pg_hysteresis | 20 to 40 mV | 28.5 mV | 36.2 mV (fast_hot) | schematic | met on the schematic |
-| pg_hysteresis_mismatch | 20 to 40 mV |  | 25.37 mV (typical sample 24) | schematic | met on the schematic |
-| harvester_efficiency | at least 55 % | 77.19 % | 71.4 % (fast_hot emf=1.5 iload=230u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_field_loss | at most 0.3 V | 1.057e-05 V, 0.0001241 V | 0.0008502 V (slow_cold emf=1.5 iload=200u tgap=1.2u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_field_loss_return | at least 1.1 V | 1.121 V, 1.151 V | 1.117 V (slow_cold emf=1.5 iload=200u tgap=0.7u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_field_loss_recovery | at most 2 % | 0.7027 %, 0.7798 % | 5.495 % (fast_hot emf=1.5 iload=200u tgap=0.7u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| startup_full_load | at most 20 us | 5.279 us | 10.21 us (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
-| startup_full_load_rail | at most 2 % | 0.4228 % | 0.4228 % (typical emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_no_load_rise | 1.1 to 1.18 V | 1.143 V | 1.154 V (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_no_load_hysteresis | 20 to 40 mV | 29.68 mV | 34.17 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
-| vout_peak | at most 1.32 V | 1.331 V | 1.43 V (slow_cold emf=4 iload=200u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| vout_peak_sequence | at most 1.32 V | 1.299 V | 1.482 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_hold_sequence | at least 0.6 V | -0.01162 V | -0.01514 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_rise | 1.1 to 1.18 V | 1.151 V | 1.164 V (fast_hot) | schematic | met on the schematic |
+| pg_rise_mismatch | 1.1 to 1.18 V |  | 1.178 V (typical sample 8) | schematic | met on the schematic |
+| pg_hysteresis | 20 to 40 mV | 28.03 mV | 38.39 mV (fast_hot) | schematic | met on the schematic |
+| pg_hysteresis_mismatch | 20 to 40 mV |  | 27.11 mV (typical sample 27) | schematic | met on the schematic |
+| harvester_efficiency | at least 55 % | 76.6 % | 69.65 % (fast_hot emf=1.5 iload=230u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss | at most 0.3 V | 1.078e-05 V, 0.0001359 V | 0.002652 V (slow_cold emf=1.5 iload=200u tgap=1.2u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss_return | at least 1.1 V | 1.179 V, 1.234 V | 1.165 V (slow_cold emf=1.5 iload=200u tgap=1.2u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_loss_recovery | at most 2 % | 0.1124 %, 0.7689 % | 1.338 % (slow_cold emf=1.5 iload=200u tgap=0.7u) | extracted rectifier, schematic of the rest | met on the schematic |
+| startup_full_load | at most 20 us | 5.361 us | 10.4 us (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| startup_full_load_rail | at most 2 % | 0.4043 % | 0.4043 % (typical emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_no_load_rise | 1.1 to 1.18 V | 1.144 V | 1.155 V (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_no_load_hysteresis | 20 to 40 mV | 31.16 mV | 35.31 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| vout_peak | at most 1.32 V | 1.332 V | 1.424 V (slow_cold emf=4 iload=200u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| vout_peak_sequence | at most 1.32 V | 1.299 V | 1.481 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
+| pg_hold_sequence | at least 0.6 V | -0.01406 V | -0.02664 V (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
 | loop_late_gain | at most 0 dB | | no value | | not measured |
 | bias_startup | at most 3 us | 2.388 us | 2.503 us (slow_cold) | schematic | met on the schematic |
 | uv_fast_fall | 1.0 to 1.05 V | 0.4482 V | 0.4482 V (typical), missed | schematic | missed on the schematic |
-| load_step_undershoot | at least 1.0 V | 1.101 V | 1.058 V (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_early_slow_hot | at most 0.3 V |  | 1.1 V (slow_cold emf=1.5 iload=200u temp=85), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_enable_restart | at most 0.3 V | 0.002763 V | 1.1 V (slow_cold emf=1.5 iload=100u tenoff=6u tgap=0), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_field_return | at most 0.3 V | 1.1 V | 1.1 V (slow_cold emf=1.5 iload=100u tgap=4u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_early_late_reference | at most 0.3 V | 0.03621 V | 1.099 V (slow_cold emf=1.5 iload=100u tref=8u), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_tracking | at most 5 mV | 2.235 mV | 2.235 mV (typical) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_chain_rise | 1.1 to 1.18 V | 1.147 V | 1.164 V (fast_hot) | extracted rectifier, schematic of the rest | met on the schematic |
-| pg_chain_hysteresis | 20 to 40 mV | 21.06 mV | 16.46 mV (slow_cold), missed | extracted rectifier, schematic of the rest | missed on the schematic |
-| pg_no_load_tracking | at most 5 mV | 0.2901 mV | 1.094 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| load_step_undershoot | at least 1.0 V | 1.101 V | 1.056 V (slow_cold emf=1.5 iload=200u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_early_slow_hot | at most 0.3 V |  | 0.02886 V (slow_cold emf=1.5 iload=100u temp=85) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_enable_restart | at most 0.3 V | 0.00519 V | 0.08686 V (slow_cold emf=1.5 iload=100u tenoff=6u tgap=0) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_field_return | at most 0.3 V | 0.1282 V | 0.1282 V (typical emf=1.5 iload=100u tgap=4u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_early_late_reference | at most 0.3 V | 0.03647 V | 0.05102 V (slow_cold emf=1.5 iload=100u tref=8u) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_tracking | at most 5 mV | 2.119 mV | 2.119 mV (typical) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_chain_rise | 1.1 to 1.18 V | 1.15 V | 1.165 V (fast_hot) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_chain_hysteresis | 20 to 40 mV | 25.69 mV | 39.22 mV (fast_hot) | extracted rectifier, schematic of the rest | met on the schematic |
+| pg_no_load_tracking | at most 5 mV | 0.2503 mV | 1.101 mV (fast_hot iload=0) | extracted rectifier, schematic of the rest | met on the schematic |
 | pg_static_rise | 1.1 to 1.18 V | 1.144 V | 1.153 V (fast_hot) | schematic | met on the schematic |
-| pg_static_hysteresis | 25 to 35 mV | 30.14 mV | 31.77 mV (fast_hot) | schematic | met on the schematic |
-| pg_trip_rate_error | at most 3 mV | 1.277 mV | 1.819 mV (fast_hot) | schematic | met on the schematic |
-| pg_fall_delay | at most 50 ns | 11.99 ns | 14.47 ns (slow_cold) | schematic | met on the schematic |
+| pg_static_hysteresis | 25 to 35 mV | 30.4 mV | 32.6 mV (fast_hot) | schematic | met on the schematic |
+| pg_trip_rate_error | at most 3 mV | 2.307 mV | 2.307 mV (typical) | schematic | met on the schematic |
+| pg_fall_delay | at most 50 ns | 13.42 ns | 14.98 ns (slow_cold) | schematic | met on the schematic |
 
 The rows that miss share one cause. The regulator's amplifier cannot slew
 fast enough for start-up, load releases and field returns (design review
