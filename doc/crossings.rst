@@ -33,11 +33,11 @@ shortest bench was run once at four more corners:
 The runs were made with ``make crossings`` (benches/crossings.toml, which
 is not part of ``make test``). The rectifier and harvester rows are from the
 extracted rectifier as now drawn, run with that command line for those two
-benches on 24 December 2026. The other rows are from the schematic netlists
-of 23 December 2026, and those blocks have not changed since, except the
-detector, whose rows are from 24 December 2026. The regulator
-bench feeds the regulator from ideal sources, so it shows the regulator's
-own margins and not the chain's.
+benches on 24 December 2026, and the detector rows from its schematic on
+the same day. The limiter, bias and regulator rows are from their
+schematics on 23 December 2026, and those blocks have not changed since.
+The regulator bench feeds the regulator from ideal sources, so it shows the
+regulator's own margins and not the chain's.
 
 Results
 -------
@@ -118,7 +118,7 @@ The rectifier, drawn and extracted, and the bias cell hold their rows at
 every crossing. The rectifier bench loads the doubler from field-on, and at
 slow_cold_fast_passives the crossing configuration also runs the whole chain
 through a 0.5 us field gap at 200 uA: the clean-clone CI run of commit
-c1e5bb5 read 77.26 % efficiency and VOUT within 0.73 % of 1.2 V from 5 us
+165b007 read 77.26 % efficiency and VOUT within 0.73 % of 1.2 V from 5 us
 after the gap, both on the extracted rectifier.
 
 The limiter is the weak block. With fast devices, 85 C and high-value rhigh

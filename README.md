@@ -44,17 +44,18 @@ low-value passives it takes LA to 3.306 V, above the 3.3 V that the hv
 devices allow (a hand run of one chip of the clamp bench on the extracted
 rectifier, 24 December 2026), and it is listed as open.
 The table below was written by `make results` (doc/results.py) from the
-values of the clean-clone CI run of commit c1e5bb5 (`.ci/run`, which ran
+values of the clean-clone CI run of commit 165b007 (`.ci/run`, which ran
 `signoff run` on every configuration). "Met on the schematic" means that the
 row's bench simulates at least one block from its schematic, and the
 Netlist column says which. Every row that is not met stands in
 signoff/pending with its reason and best figure, which CI prints, and the
-last line of `make test` is the verdict. In that run every row read as in
-the table, and its sign-off took 3056 s of wall time on 8 cores, with
-22,944 s of CPU time summed over every tool that it ran (26,410 s of
-ngspice run time summed over the run logs). The crossing configuration's
-two rows at slow_cold_fast_passives read 77.26 % efficiency with the load
-from field-on and 0.73 % of VOUT error after a 0.5 us field gap, both met.
+last line of `make test` is the verdict. That run ended SIGNOFF OPEN for
+guevolt and SIGNOFF PASS for the rectifier and crossing configurations in
+3360 s of sign-off wall time on 8 cores, with 23,606 s of CPU time summed
+over every tool that sign-off ran (28,135 s of ngspice run time summed over
+136 run logs). The crossing configuration's two rows at
+slow_cold_fast_passives read 77.26 % efficiency with the load from
+field-on and 0.73 % of VOUT error after a 0.5 us field gap, both met.
 
 | Row | Limit | Typical | Worst | Netlist | Status |
 |---|---|---|---|---|---|
