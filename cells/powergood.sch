@@ -258,7 +258,7 @@ C {lab_pin.sym} 540 2010 0 1 {name=l201 sig_type=std_logic lab=slope}
 C {lab_pin.sym} 500 1980 0 0 {name=l202 sig_type=std_logic lab=pg_bar}
 C {lab_pin.sym} 540 1950 0 1 {name=l203 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 540 1980 0 1 {name=l204 sig_type=std_logic lab=VOUT}
-T {off while PG is low, so a rising VOUT cannot bring PG forward} 580 1970 0 0 0.2 0.2 {layer=4}
+T {2 um: off while PG is low, so a rising VOUT cannot bring PG forward; the fall delay with it is 13 to 15 ns} 580 1970 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 520 2160 0 0 {name=CZ w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 2130 0 0 {name=l205 sig_type=std_logic lab=slope}
 C {lab_pin.sym} 520 2190 0 0 {name=l206 sig_type=std_logic lab=diode}

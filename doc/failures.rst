@@ -1531,3 +1531,15 @@ field loss 0.071, 0.128 and 0.010 V; with the reference 8 us late 0.051 V
 at slow_cold and 0.036 V at typical. The power-good, pgchain and detector
 rows hold at every corner, and the chain's hysteresis at 200 uA now reads
 25.2, 25.7 and 39.2 mV at slow_cold, typical and fast_hot.
+
+Planted IVC fault and field-loss measures after the redraw
+----------------------------------------------------------
+
+The clean-clone CI run of c1e5bb5 failed its fault check: the planted IVC
+drive inversion is a patch whose context still held SW12 at 10 um, so it
+no longer applied to the resized schematic and layout script. The patch
+was rebased onto the 60 um switch, and in the next clean-clone CI run the
+fault failed the efficiency row as planted (45.7 % at fast_hot in a hand
+fault run). While the field-loss deck gained its control block, its
+measures of PG under 1.00 V, written as par() expressions, found no vector
+in a control-block run; they now read B-source nodes that the deck saves.
