@@ -1,7 +1,7 @@
 Guevolt power-good thresholds
 .param vref=0.6
 .param carrier=13.56meg
-.param vstart=1.17 vfloor=1.05 vtop=1.19 rate=20k
+.param vstart=1.17 vfloor=1.05 vtop=1.22 rate=20k
 .param tsettle=0.8u tstop=8.5u
 
 * chain at 200 uA
@@ -17,6 +17,15 @@ Guevolt power-good thresholds
 .param vfall_slow_cold=1.5386 vrise_slow_cold=1.5399 scale_slow_cold=0.886 gripple_slow_cold=0.47m
 .param vfall_fast_hot=1.3322 vrise_fast_hot=1.3743 scale_fast_hot=1.243 gripple_fast_hot=0.92m
 .param rsource=94
+
+* strong field
+* With emf=4 VRECT is held at its mean at 4 V EMF and no load (clamp bench,
+* chip A, last 50 carrier periods, clean-clone CI run of 165b007, extracted
+* rectifier). The limiter holds it there, and no ripple is added.
+.param emf=1.5
+.param strong={emf>2.75 ? 1 : 0}
+.param vstrong_typical=2.44 vstrong_slow_cold=2.64 vstrong_fast_hot=2.27
+.param vinit={strong ? vstrong_typical : vfall_typical}
 .param c1=-27.1m s1=-0.6m c2=4.3m s2=-10.0m c3=2.6m s3=4.1m
 + c4=-1.9m s4=-0.05m c5=0.12m s5=-0.26m
 
@@ -39,7 +48,7 @@ bfast fast 0 v='abs(temper-85)<1 ? 1 : 0'
 btypical typical 0 v='abs(temper-27)<1 ? 1 : 0'
 
 * carrier ripple of VRECT
-bripple ripple 0 v='(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+v(typical)*scale_typical)*(
+bripple ripple 0 v='(1-strong)*(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+v(typical)*scale_typical)*(
 + c1*cos(2*pi*carrier*time)+s1*sin(2*pi*carrier*time)
 + +c2*cos(4*pi*carrier*time)+s2*sin(4*pi*carrier*time)
 + +c3*cos(6*pi*carrier*time)+s3*sin(6*pi*carrier*time)
@@ -52,9 +61,10 @@ bripple ripple 0 v='(v(slow)*scale_slow_cold+v(fast)*scale_fast_hot+v(typical)*s
 bmoving moving 0 v='v(turn)>0.5 ? 1 : 0'
 rlevel moving moved 200k
 clevel moved 0 1p
-blevel level 0 v='v(slow)*(vfall_slow_cold+v(moved)*(vrise_slow_cold-vfall_slow_cold))
+blevel level 0 v='(1-strong)*(v(slow)*(vfall_slow_cold+v(moved)*(vrise_slow_cold-vfall_slow_cold))
 + +v(fast)*(vfall_fast_hot+v(moved)*(vrise_fast_hot-vfall_fast_hot))
-+ +v(typical)*(vfall_typical+v(moved)*(vrise_typical-vfall_typical))'
++ +v(typical)*(vfall_typical+v(moved)*(vrise_typical-vfall_typical)))
++ +strong*(v(slow)*vstrong_slow_cold+v(fast)*vstrong_fast_hot+v(typical)*vstrong_typical)'
 
 * rails
 * VOUT is the target behind the chain's source impedance, and the pass
@@ -82,10 +92,12 @@ xpowergood vrect vout vref ibpg vrok pg 0 powergood
 xdiode ibreg ibreg vrect vrect sg13_hv_pmos w=20u l=2u ng=2 m=1
 
 * start with PG and both flags high
+* The bias cell's latch is slow to settle from a level far from VRECT's,
+* and ngspice then needs many more iterations.
 .ic v(target)={vstart} v(turn)=0 v(vout)={vstart}
-+ v(start)={vfall_typical} v(vrok)={vfall_typical} v(xbias.hold)={vfall_typical}
++ v(start)={vinit} v(vrok)={vinit} v(xbias.hold)={vinit}
 + v(xbias.uv_bar)=0 v(xbias.start_bar)=0
-+ v(xpowergood.good)={vfall_typical} v(xpowergood.pg_bar)=0 v(xpowergood.kill)=0
++ v(xpowergood.good)={vinit} v(xpowergood.pg_bar)=0 v(xpowergood.kill)=0
 + v(xpowergood.pg_supply)={vstart} v(pg)={vstart}
 
 .tran 1n {tstop}
