@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 210 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 150 0 1 {name=l7 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=VRECT}
-T {tail 2.8 uA in three units} 60 170 0 0 0.2 0.2 {layer=4}
+T {tail 2.4 uA at VRECT 1.4 V in three units} 60 170 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MT2 w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 360 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l19 sig_type=std_logic lab=good}
 C {lab_pin.sym} -20 900 0 0 {name=l20 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 870 0 1 {name=l21 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 20 900 0 1 {name=l22 sig_type=std_logic lab=VRECT}
-T {second stage load, 1.4 uA, small drain} 60 890 0 0 0.2 0.2 {layer=4}
+T {second stage load, 2.5 uA at VRECT 1.4 V, small drain} 60 890 0 0 0.2 0.2 {layer=4}
 T {comparator} 480 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MP1 w=40u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l23 sig_type=std_logic lab=diode}
@@ -78,10 +78,10 @@ C {sg13g2_pr/rhigh.sym} 520 900 0 0 {name=RS2 w=1u l=35u m=1 b=0 model=rhigh bod
 C {lab_pin.sym} 520 870 0 0 {name=l41 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 520 930 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {matched to RS1} 580 890 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rhigh.sym} 520 1080 0 0 {name=RF w=0.5u l=340u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 520 1080 0 0 {name=RF w=0.5u l=170u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 520 1050 0 0 {name=l43 sig_type=std_logic lab=first}
-C {lab_pin.sym} 520 1110 0 0 {name=l44 sig_type=std_logic lab=diode}
-T {1 MOhm, gain near 20 and a faster first node} 580 1070 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} 520 1110 0 0 {name=l44 sig_type=std_logic lab=trip_level}
+T {500 kOhm to the trip level, gain near 20 and a faster first node} 580 1070 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1260 0 0 {name=MCL w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 1 {name=l45 sig_type=std_logic lab=first}
 C {lab_pin.sym} 500 1260 0 0 {name=l46 sig_type=std_logic lab=VOUT}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 500 1800 0 0 {name=l152 sig_type=std_logic lab=VRECT}
 C {lab_pin.sym} 540 1770 0 1 {name=l153 sig_type=std_logic lab=good}
 C {lab_pin.sym} 540 1800 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1440 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {trips with first at the diode level} 580 1430 0 0 0.2 0.2 {layer=4}
+T {trips with first at trip_level} 580 1430 0 0 0.2 0.2 {layer=4}
 T {output on VOUT} 1000 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MQ1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l53 sig_type=std_logic lab=pg_bar}
@@ -200,11 +200,11 @@ C {lab_pin.sym} 2080 1770 0 0 {name=l115 sig_type=std_logic lab=out_tap}
 C {lab_pin.sym} 2080 1830 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {swamps the gate and resistor loads} 2140 1790 0 0 0.2 0.2 {layer=4}
 T {VREF divider} 3080 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=RR1 w=1u l=647.2u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=RR1 w=1u l=651.15u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 3120 -30 0 0 {name=l117 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3120 30 0 0 {name=l118 sig_type=std_logic lab=ref_tap}
-T {ref_tap 0.1426 V, 0.5 uA from VREF} 3180 -10 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rhigh.sym} 3120 180 0 0 {name=RR2 w=1u l=201.8u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
+T {ref_tap 0.1398 V, 0.5 uA from VREF} 3180 -10 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rhigh.sym} 3120 180 0 0 {name=RR2 w=1u l=197.85u m=1 b=0 model=rhigh body=VSS spiceprefix=X}
 C {lab_pin.sym} 3120 150 0 0 {name=l119 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3120 210 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3120 360 0 0 {name=CREF w=50u l=50u m=1 model=cap_cmim spiceprefix=X}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 540 2010 0 1 {name=l201 sig_type=std_logic lab=slope}
 C {lab_pin.sym} 500 1980 0 0 {name=l202 sig_type=std_logic lab=pg_bar}
 C {lab_pin.sym} 540 1950 0 1 {name=l203 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 540 1980 0 1 {name=l204 sig_type=std_logic lab=VOUT}
-T {2 um: off while PG is low, so a rising VOUT cannot bring PG forward; the fall delay with it is 13 to 15 ns} 580 1970 0 0 0.2 0.2 {layer=4}
+T {2 um: off while PG is low, so a rising VOUT cannot bring PG forward; the fall delay with it is 8 to 19 ns} 580 1970 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 520 2160 0 0 {name=CZ w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 2130 0 0 {name=l205 sig_type=std_logic lab=slope}
 C {lab_pin.sym} 520 2190 0 0 {name=l206 sig_type=std_logic lab=diode}
@@ -266,3 +266,19 @@ T {150 fF, a falling VOUT pulled from the load mirror cancels most of the first-
 C {sg13g2_pr/cap_cpara.sym} 3640 1980 0 0 {name=CW12 C=3f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 3640 1950 0 0 {name=l213 sig_type=std_logic lab=slope}
 C {lab_pin.sym} 3640 2010 0 0 {name=l214 sig_type=std_logic lab=VSS}
+T {trip level} 480 2260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2340 0 0 {name=MSR w=1.875u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 1 {name=l215 sig_type=std_logic lab=trip_level}
+C {lab_pin.sym} 500 2340 0 0 {name=l216 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 540 2310 0 1 {name=l217 sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 540 2340 0 1 {name=l218 sig_type=std_logic lab=VRECT}
+T {a quarter of MS} 580 2330 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2520 0 0 {name=MN3R w=1.125u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2490 0 1 {name=l219 sig_type=std_logic lab=trip_level}
+C {lab_pin.sym} 500 2520 0 0 {name=l220 sig_type=std_logic lab=trip_level}
+C {lab_pin.sym} 540 2550 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2520 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {a quarter of MN3, so trip_level is first's level at the trip for any bias current, corner and VRECT} 580 2510 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 3640 2160 0 0 {name=CW13 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 3640 2130 0 0 {name=l223 sig_type=std_logic lab=trip_level}
+C {lab_pin.sym} 3640 2190 0 0 {name=l224 sig_type=std_logic lab=VSS}

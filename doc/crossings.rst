@@ -34,7 +34,7 @@ The runs were made with ``make crossings`` (benches/crossings.toml, which
 is not part of ``make test``). The rectifier and harvester rows are from the
 extracted rectifier as now drawn, run with that command line for those two
 benches on 24 December 2026, and the detector rows from its schematic on
-the same day. The limiter, bias and regulator rows are from their
+25 December 2026. The limiter, bias and regulator rows are from their
 schematics on 23 December 2026, and those blocks have not changed since.
 The regulator bench feeds the regulator from ideal sources, so it shows the
 regulator's own margins and not the chain's.
@@ -86,25 +86,25 @@ Results
      - 0.993 / 1.054 V
      - 1.003 / 1.041 V
    * - detector, static rise and fall
-     - 1.1307 / 1.1006 V
-     - 1.1521 / 1.1218 V
-     - 1.1253 / 1.0945 V
-     - 1.1859 / 1.1366 V
+     - 1.1337 / 1.1043 V
+     - 1.1299 / 1.1007 V
+     - 1.1264 / 1.0966 V
+     - 1.1521 / 1.1158 V
    * - detector, static hysteresis
-     - 30.1 mV
-     - 30.3 mV
-     - 30.8 mV
-     - 49.3 mV
+     - 29.4 mV
+     - 29.2 mV
+     - 29.8 mV
+     - 36.3 mV
    * - detector, trip shift from 2 to 20 mV/us
-     - 1.29 mV
-     - 3.29 mV
-     - 2.40 mV
-     - 1.99 mV
+     - 1.04 mV
+     - 2.53 mV
+     - 1.93 mV
+     - 1.82 mV
    * - detector, fall delay at 0.8 V/us
-     - 10.5 ns
-     - 15.1 ns
-     - 14.5 ns
-     - 2.6 ns
+     - 17.9 ns
+     - 15.6 ns
+     - 17.1 ns
+     - -2.4 ns
    * - regulator, start-up peak
      - 1.271 V
      - 1.417 V
@@ -130,13 +130,13 @@ the regulator and the power-good flag use. The trip has to be set by a
 reference that tracks neither the devices nor the resistors, for example the
 bias cell's VREF taps, and this is listed as open.
 
-The detector rows are from its schematic with the slope path armed only
-while PG is high, run with ``make crossings``'s command line for the
-detector bench on 24 December 2026. It misses three of its rows there: the
-rising trip (1.1859 V against 1.18 V) and the hysteresis (49.3 mV against
-35 mV) at fast_hot_slow_passives, where the hysteresis device no longer
-matches the divider's resistors, and the trip shift with ramp rate at
-fast_cold (3.29 mV against 3 mV). These are listed as open.
+The detector rows are from its schematic with RF taken to the replica's
+trip level, run with ``make crossings``'s command line for the detector
+bench on 25 December 2026. At fast_hot_slow_passives the hysteresis reads
+36.3 mV against the 35 mV of its sign-off row, where the hysteresis device
+no longer matches the divider's resistors, and PG falls 2.4 ns before VOUT
+reaches the static falling trip, because the slope path leads the
+comparator there. Both are listed as open.
 
 The regulator's own start-up peak reaches 1.43 V with slow or fast devices
 at -40 C and low-value passives. Its rows are judged on the whole chain, and

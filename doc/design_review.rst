@@ -267,12 +267,13 @@ confirmed by runs of the project's own benches.
        23 mV on a 3 mV/us ramp. The falling decision took 119 ns at slow_cold
        on a 0.8 V/us fall, and PG fell with VOUT at 0.93 V in a field loss.
      - serious
-     - Static hysteresis of 30 mV from the divider itself, a 1 MOhm
-       first-stage feedback, an hv cascode on VRECT above the decision device
-       and a wider NAND pull-up. The trips are read on a 2 mV/us ramp and
-       again at 20 mV/us. A capacitor from VOUT to the load mirror's gate
-       leads the first stage, so the falling decision takes 12, 14.5 and
-       6.6 ns at typical, slow_cold and fast_hot (signoff sim, schematic).
+     - Static hysteresis of 30 mV from the divider itself, a first-stage
+       feedback resistor (now to the trip level of P2), an hv cascode on
+       VRECT above the decision device and a wider NAND pull-up. The trips
+       are read on a 2 mV/us ramp and again at 20 mV/us. A capacitor from
+       VOUT to the load mirror's gate leads the first stage, so the falling
+       decision takes 15.6, 18.8 and 8.3 ns at typical, slow_cold and
+       fast_hot (signoff sim, schematic, with the change of P2).
      - pg_static_rise, pg_static_hysteresis, pg_trip_rate_error and
        pg_fall_delay rows (detector bench); pg_field_loss, pg_hysteresis and
        their mismatch rows.
@@ -451,3 +452,9 @@ others. The rest are listed as open in signoff/pending with their rows.
      - CZ armed through MZ only while PG is high.
      - pg_early_slow_hot, pg_enable_restart, pg_field_return,
        pg_early_late_reference.
+   * - P2
+     - At VRECT's 4 V EMF level, 8 of 30 samples tripped above 1.18 V, as the
+       trip climbed 17 mV per volt of VRECT.
+     - minor
+     - RF taken to a replica of the second stage's trip level.
+     - pg_rise_strong_field rows.

@@ -1543,3 +1543,45 @@ fault failed the efficiency row as planted (45.7 % at fast_hot in a hand
 fault run). While the field-loss deck gained its control block, its
 measures of PG under 1.00 V, written as par() expressions, found no vector
 in a control-block run; they now read B-source nodes that the deck saves.
+
+Power-good rising trip climbing with VRECT
+------------------------------------------
+
+With VRECT at its 4 V EMF level (2.44 V at typical) the detector's rising
+trip read 1.1698 V, and 8 of the 30 mismatch samples at typical tripped
+above 1.18 V, the highest at 1.1928 V (signoff sim of the powergood bench,
+schematic). The trip climbed by about 17 mV per volt of VRECT. The bias
+current that the detector receives rises by about 30 % from VRECT 1.38 to
+2.44 V, and RF carried the difference between the second stage's trip
+level (MN3 at MS's current) and the load diode's level (MN1 with its 50 kOhm
+degeneration at half the tail) into the first node as an offset. Those two
+levels move apart as the current grows, differ between corners and do not
+match in mismatch, so the same path set the VRECT slope, the spread between
+corners and most of the sigma. Without RF, DC sweeps of the schematic tripped
+at 1.1394 to 1.1451 V at every corner for VRECT 1.33 to 2.9 V.
+
+The attempts, each on the detector bench at the three sign-off corners
+(hand runs of the signoff deck, schematic):
+
+- RF removed and the reference tap moved to centre the trip. The sigma fell
+  to 9.7 mV, but the first node lost its load, and the rate error read 5.1 to
+  7.2 mV against 3 mV and the fall delay 64 ns at typical and 105 ns at
+  slow_cold against 50 ns. Dropped.
+- RF of 1 MOhm taken to a new node, trip_level, which a quarter-size copy of
+  MS and MN3 holds at first's level at the trip. The trips stayed within
+  1.133 to 1.143 V over corners and VRECT, but the fall delay read 55 ns at
+  slow_cold, because first now swings further below the trip while PG is
+  high. A larger slope capacitor (216 or 300 fF) brought slow_cold under
+  50 ns but let PG fall before VOUT reached the static trip at fast_hot
+  (3.5 and -9.2 ns), and 0.75 MOhm with 150 fF read 37.5 ns at slow_cold.
+  Dropped.
+- RF of 500 kOhm to trip_level with the slope capacitor as it was, and the
+  reference tap at 0.1398 V. Kept.
+
+With the kept change (signoff sim, schematic) the rising trip reads 1.1327
+to 1.1448 V over the corners with VRECT from the chain in dropout and 1.1346
+to 1.1460 V with VRECT at its 4 V EMF level, and the 30 samples at typical
+read 1.1170 to 1.1702 V and 1.1189 to 1.1678 V, with a sigma of 13.3 and
+12.5 mV. The detector bench reads a fall delay of 8.3 to 18.8 ns and a rate
+error of 0.94 to 1.91 mV. The replica adds about 0.24 uA to the quiescent
+current at typical (28.36 uA).
