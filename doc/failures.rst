@@ -1558,7 +1558,7 @@ degeneration at half the tail) into the first node as an offset. Those two
 levels move apart as the current grows, differ between corners and do not
 match in mismatch, so the same path set the VRECT slope, the spread between
 corners and most of the sigma. Without RF, DC sweeps of the schematic tripped
-at 1.1394 to 1.1451 V at every corner for VRECT 1.33 to 2.9 V.
+at 1.1391 to 1.1451 V at every corner for VRECT 1.33 to 2.9 V.
 
 The attempts, each on the detector bench at the three sign-off corners
 (hand runs of the signoff deck, schematic):
@@ -1571,10 +1571,10 @@ The attempts, each on the detector bench at the three sign-off corners
   MS and MN3 holds at first's level at the trip. The trips stayed within
   1.133 to 1.143 V over corners and VRECT, but the fall delay read 55 ns at
   slow_cold, because first now swings further below the trip while PG is
-  high. A larger slope capacitor (216 or 300 fF) brought slow_cold under
-  50 ns but let PG fall before VOUT reached the static trip at fast_hot
-  (3.5 and -9.2 ns), and 0.75 MOhm with 150 fF read 37.5 ns at slow_cold.
-  Dropped.
+  high. With a 300 fF slope capacitor PG fell 9.2 ns before VOUT reached
+  the static trip at fast_hot, and with 216 fF the delay read 38.3 ns at
+  slow_cold and 3.5 ns at fast_hot, which leaves little room at either end.
+  0.75 MOhm with 150 fF read 37.5 ns at slow_cold. Dropped.
 - RF of 500 kOhm to trip_level with the slope capacitor as it was, and the
   reference tap at 0.1398 V. Kept.
 
