@@ -1585,3 +1585,19 @@ read 1.1170 to 1.1702 V and 1.1189 to 1.1678 V, with a sigma of 13.3 and
 12.5 mV. The detector bench reads a fall delay of 8.3 to 18.8 ns and a rate
 error of 0.94 to 1.91 mV. The replica adds about 0.24 uA to the quiescent
 current at typical (28.36 uA).
+
+Powergood deck in a strong field
+--------------------------------
+
+The first runs of the powergood deck with VRECT at its 4 V EMF level had
+two faults of the bench. Two of the 30 samples at typical gave no rising
+trip, because the VOUT target stopped at 1.19 V and those samples trip
+higher; the target now climbs to 1.22 V, which moves no figure of the runs
+in dropout. Each run also took 115 to 215 s instead of about 9 s, because
+the deck started the bias cell's latch nodes at 1.38 V, far from VRECT,
+and ngspice needed about 16 iterations a time point while they settled
+(hand runs of the signoff deck, typical). They now start at 2.44 V, and
+the typical runs take about 7 s. The nominal runs at slow_cold and
+fast_hot, whose VRECT is 0.2 V away from that start, still take about
+130 s each; the cause there is not traced, and it adds about 4 CPU-minutes
+to CI.
