@@ -1563,10 +1563,11 @@ at 1.1391 to 1.1451 V at every corner for VRECT 1.33 to 2.9 V.
 The attempts, each on the detector bench at the three sign-off corners
 (hand runs of the signoff deck, schematic):
 
-- RF removed and the reference tap moved to centre the trip. The sigma fell
-  to 9.7 mV, but the first node lost its load, and the rate error read 5.1 to
-  7.2 mV against 3 mV and the fall delay 64 ns at typical and 105 ns at
-  slow_cold against 50 ns. Dropped.
+- RF removed, the reference tap moved to centre the trip and RH lengthened
+  to 64.9 um for 30 mV of static hysteresis. The sigma fell to 9.7 mV, but
+  the first node lost its load, and the rate error read 5.1 to 7.2 mV
+  against 3 mV and the fall delay 64 ns at typical and 105 ns at slow_cold
+  against 50 ns. Dropped.
 - RF of 1 MOhm taken to a new node, trip_level, which a quarter-size copy of
   MS and MN3 holds at first's level at the trip. The trips stayed within
   1.133 to 1.143 V over corners and VRECT, but the fall delay read 55 ns at
@@ -1576,7 +1577,10 @@ The attempts, each on the detector bench at the three sign-off corners
   slow_cold and 3.5 ns at fast_hot, which leaves little room at either end.
   0.75 MOhm with 150 fF read 37.5 ns at slow_cold. Dropped.
 - RF of 500 kOhm to trip_level with the slope capacitor as it was, and the
-  reference tap at 0.1398 V. Kept.
+  reference tap at 0.1398 V. Kept. RH went back to 61 um, since with
+  64.9 um the powergood bench read 39.6 mV of hysteresis at fast_hot
+  against 40 mV, and the chain's own hysteresis there had read 39.2 mV with
+  61 um before.
 
 With the kept change (signoff sim, schematic) the rising trip reads 1.1327
 to 1.1448 V over the corners with VRECT from the chain in dropout and 1.1346
