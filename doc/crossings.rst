@@ -135,8 +135,9 @@ trip level, run with ``make crossings``'s command line for the detector
 bench on 25 December 2026. At fast_hot_slow_passives the hysteresis reads
 36.3 mV against the 35 mV of its sign-off row, where the hysteresis device
 no longer matches the divider's resistors, and PG falls 2.4 ns before VOUT
-reaches the static falling trip, because the slope path leads the
-comparator there. Both are listed as open.
+reaches the static falling trip. The slope path leading the comparator is
+the likely cause, as a larger slope capacitor did the same at fast_hot, but
+it was not traced at this corner. Both are listed as open.
 
 The regulator's own start-up peak reaches 1.43 V with slow or fast devices
 at -40 C and low-value passives. Its rows are judged on the whole chain, and
